@@ -1,0 +1,69 @@
+# ==============================================================================
+# Makefile    Build, benches and tests of lerwick-lo
+# ==============================================================================
+
+CONFIG   := signoff/lerwick_lo.toml
+SIGNOFF  ?= signoff
+PYTHON   ?= python3
+CORNERS  := tt,ss_hot,ss_cold,ff_cold
+SUPPLY   ?= 1.20
+TEMP     ?= 27
+CORNER   ?= tt
+
+include rtl/rtl.mk
+
+.PHONY: all typ corners wake push test unit signoff kick lvs pex model cal-mc clean
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Whole circuit
+# ------------------------------------------------------------------------------
+
+typ: rtl
+	$(SIGNOFF) sim $(CONFIG) lo --corner tt
+
+corners: rtl
+	$(SIGNOFF) sim $(CONFIG) lo --corner $(CORNERS)
+
+wake: rtl
+	$(SIGNOFF) sim $(CONFIG) lo --corner $(CORNER) --at vdd=$(SUPPLY) --at temp=$(TEMP)
+
+push:
+	$(SIGNOFF) sim $(CONFIG) push --corner $(CORNERS)
+
+# tank noise behind the start-up current of the benches
+kick:
+	$(SIGNOFF) sim $(CONFIG) kick --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+test: rtl unit test-rtl test-reset test-cosim signoff
+
+signoff: rtl
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Not built yet
+# ------------------------------------------------------------------------------
+
+lvs pex:
+	@echo "make $@: the VCO core has no layout yet"; exit 1
+
+model:
+	@echo "make model: the real-number model is not built yet"; exit 1
+
+cal-mc:
+	@echo "make cal-mc: needs the real-number model, which is not built yet"; exit 1
+
+clean:
+	rm -rf build

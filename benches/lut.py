@@ -1,0 +1,257 @@
+# ==============================================================================
+# lut.py    gm/ID table and sizing conditions of the VCO core
+# ==============================================================================
+
+import csv
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
+                                "..", "tools"))
+
+from lomeasure import spice, tank  # noqa: E402
+
+F_LOW = 4.80e9
+F_HIGH = 5.00e9
+F_LAND_TOP = 5.04e9         # 4.96 GHz plus one code step
+SWING = 0.4                 # single-ended tank peak, V
+V_DESIGN = 0.8              # gates and drains at start-up
+F_AC = 1e9
+VTUNE_LOW = 0.1
+VTUNE_HIGH = 1.0
+NEED_UP = 200e6
+NEED_DOWN = 240e6
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit("lut: %s is not set" % name)
+    return value
+
+
+def read_param(path, name):
+    for line in open(path):
+        words = line.replace("=", " = ").split()
+        if len(words) >= 4 and words[0] == ".param" and words[1] == name:
+            return tank.spice_number(words[3])
+    raise SystemExit("lut: %s not found in %s" % (name, path))
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+root = os.getcwd()
+folder = env("SIGNOFF_DIR")
+header = open(env("SIGNOFF_HEADER")).read()
+netlist = open(env("SIGNOFF_NETLIST")).read()
+vdd = float(env("SIGNOFF_VDD"))
+vsearch = read_param(os.path.join(root, "benches", "design.param"), "vsearch")
+
+_, _, pair = tank.instance(netlist, "vco_core", "xm_p")
+fingers = int(tank.spice_number(pair["ng"]))
+finger_width = tank.spice_number(pair["w"]) / fingers
+length = tank.spice_number(pair["l"])
+
+_, _, coupler = tank.instance(netlist, "vco_core", "xcv_p")
+_, _, varactor = tank.instance(netlist, "vco_core", "xmv_p")
+
+inductor_text = open(os.path.join(root, "circuits", "tank_inductor.spice")).read()
+inductance = 2 * tank.element_value(inductor_text, "tank_inductor", "l_p")
+resistance = 2 * tank.element_value(inductor_text, "tank_inductor", "r_p")
+rp_low = tank.parallel_resistance(inductance, resistance, F_LOW)
+
+# ------------------------------------------------------------------------------
+# One finger, DC
+# ------------------------------------------------------------------------------
+
+finger = "xm d g 0 0 sg13_lv_nmos w=%g l=%g ng=1\n" % (finger_width, length)
+sweeps = {}
+for tag, vds in (("lo", V_DESIGN - 0.02), ("mid", V_DESIGN),
+                 ("hi", V_DESIGN + 0.02)):
+    deck = header + finger + """
+vd d 0 %g
+vg g 0 %g
+.control
+dc vg 0.2 1.0 0.01
+let id = -i(vd)
+wrdata finger_%s.txt id
+.endc
+.end
+""" % (vds, V_DESIGN, tag)
+    spice.run(deck, folder, "finger_" + tag)
+    sweeps[tag] = spice.read_columns(os.path.join(folder, "finger_%s.txt" % tag),
+                                     2)
+
+vgs = [row[0] for row in sweeps["mid"]]
+ids = [row[1] for row in sweeps["mid"]]
+table = []
+for k in range(1, len(vgs) - 1):
+    gm = (ids[k + 1] - ids[k - 1]) / (vgs[k + 1] - vgs[k - 1])
+    go = (sweeps["hi"][k][1] - sweeps["lo"][k][1]) / 0.04
+    if ids[k] <= 0:
+        raise SystemExit("lut: no drain current at Vgs = %g" % vgs[k])
+    table.append((vgs[k], ids[k], gm, go))
+design = min(table, key=lambda row: abs(row[0] - V_DESIGN))
+if abs(design[0] - V_DESIGN) > 1e-6:
+    raise SystemExit("lut: sweep misses the design point")
+_, id_finger, gm_finger, go_finger = design
+
+# ------------------------------------------------------------------------------
+# One finger, capacitances
+# ------------------------------------------------------------------------------
+
+caps = {}
+for tag, gate_ac, drain_ac in (("gate", 1, 0), ("drain", 0, 1)):
+    deck = header + finger + """
+vd d 0 dc %g ac %d
+vg g 0 dc %g ac %d
+.control
+ac lin 1 %g %g
+let w = 2*pi*%g
+let ig = imag(i(vg))/w
+let idr = imag(i(vd))/w
+echo "cap $&ig $&idr"
+.endc
+.end
+""" % (V_DESIGN, drain_ac, V_DESIGN, gate_ac, F_AC, F_AC, F_AC)
+    caps[tag] = spice.run(deck, folder, "cap_" + tag, "cap")[0]
+
+# source currents flow from + through the source, so a charging node reads -
+cgg = -caps["gate"][0]
+cgd = caps["drain"][0]
+cdd = -caps["drain"][1]
+cgs = cgg - cgd
+cdb = cdd - cgd
+if min(cgs, cdb, cgd) <= 0:
+    raise SystemExit("lut: non-physical finger capacitance %g %g %g"
+                     % (cgs, cdb, cgd))
+
+# ------------------------------------------------------------------------------
+# Varactor C-V and coupler
+# ------------------------------------------------------------------------------
+
+vsd_points = [round(-0.6 + 0.05 * k, 3) for k in range(25)]
+vt_points = [round(0.0 + 0.05 * k, 3) for k in range(23)]
+deck = header + """
+xmv s vt s 0 sg13_lv_nmos w=%s l=%s ng=%s
+vs s 0 dc 0 ac 1
+vt vt 0 0
+xcc c 0 cap_cmim w=%s l=%s
+vc c 0 dc 0 ac 1
+.control
+ac lin 1 %g %g
+let cc = -imag(i(vc))/(2*pi*%g)
+echo "coupler $&cc"
+foreach vtv %s
+  alter vt dc = $vtv
+  foreach vsv %s
+    alter vs dc = $vsv
+    ac lin 1 %g %g
+    let cv = -imag(i(vs))/(2*pi*%g)
+    echo "cv $vtv $vsv $&cv"
+  end
+end
+.endc
+.end
+""" % (varactor["w"], varactor["l"], varactor["ng"], coupler["w"], coupler["l"],
+       F_AC, F_AC, F_AC, " ".join("%g" % v for v in vt_points),
+       " ".join("%g" % v for v in vsd_points), F_AC, F_AC, F_AC)
+coupler_cap = spice.run(deck, folder, "varactor", "coupler")[0][0]
+rows = spice.run(deck, folder, "varactor", "cv")
+if len(rows) != len(vt_points) * len(vsd_points):
+    raise SystemExit("lut: varactor sweep incomplete (%d rows)" % len(rows))
+
+
+def branch(vt_index):
+    voltages = vsd_points
+    values = [rows[vt_index * len(vsd_points) + s][2]
+              for s in range(len(vsd_points))]
+    amplitude = SWING
+    for _ in range(30):
+        device = tank.first_harmonic_capacitance(voltages, values, 0.0,
+                                                 amplitude)
+        amplitude = SWING * coupler_cap / (coupler_cap + device)
+    return tank.series(coupler_cap, device)
+
+
+branch_caps = [branch(k) for k in range(len(vt_points))]
+
+
+def branch_at(vt):
+    return tank.interpolate(vt_points, branch_caps, vt)
+
+
+# ------------------------------------------------------------------------------
+# Buffer input
+# ------------------------------------------------------------------------------
+
+deck = header + """
+.include %s
+xb in out vdd 0 vco_buffer
+vdd vdd 0 %g
+vin in 0 dc %g ac 1
+.control
+ac lin 1 5e9 5e9
+let cb = -imag(i(vin))/(2*pi*5e9)
+echo "buffer $&cb"
+.endc
+.end
+""" % (os.path.join(root, "circuits", "vco_buffer.spice"), vdd, V_DESIGN)
+buffer_cap = spice.run(deck, folder, "buffer", "buffer")[0][0]
+
+# ------------------------------------------------------------------------------
+# Sizing conditions
+# ------------------------------------------------------------------------------
+
+gm = fingers * gm_finger
+go = fingers * go_finger
+gm_ratio = gm / (2 / rp_low + go)
+pair_cap = fingers * (cgs + cdb + 4 * cgd)
+c_left = min(tank.node_capacitance(inductance, resistance, f) - pair_cap
+             - buffer_cap for f in (F_LOW, F_HIGH))
+
+
+def tuning(vs):
+    c_up = tank.node_capacitance(inductance, resistance, F_LOW)
+    c_down = tank.node_capacitance(inductance, resistance, F_LAND_TOP)
+    up = tank.frequency_for(c_up, F_LOW,
+                            c_up - branch_at(vs) + branch_at(VTUNE_LOW)) - F_LOW
+    down = F_LAND_TOP - tank.frequency_for(
+        c_down, F_LAND_TOP, c_down - branch_at(vs) + branch_at(VTUNE_HIGH))
+    return up, down
+
+
+up, down = tuning(vsearch)
+best = min((abs((tuning(v)[0] - NEED_UP) - (tuning(v)[1] - NEED_DOWN)), v)
+           for v in [0.1 + 0.01 * k for k in range(91)])[1]
+
+with open(os.path.join(folder, "lut_table.csv"), "w", newline="") as handle:
+    writer = csv.writer(handle)
+    writer.writerow(["vgs_v", "id_a", "gm_s", "go_s", "gm_id", "go_id"])
+    for v, i, g, o in table:
+        writer.writerow(["%.3f" % v, "%.5e" % i, "%.5e" % g, "%.5e" % o,
+                         "%.4f" % (g / i), "%.4f" % (o / i)])
+
+print("fingers = %d" % fingers)
+print("rp_ohm = %.1f" % rp_low)
+print("gm_id = %.3f" % (gm_finger / id_finger))
+print("gm_ms = %.3f" % (gm * 1e3))
+print("go_ms = %.4f" % (go * 1e3))
+print("id_startup_ma = %.3f" % (2 * fingers * id_finger * 1e3))
+print("gm_ratio = %.3f" % gm_ratio)
+print("cgs_finger_ff = %.4f" % (cgs * 1e15))
+print("cdb_finger_ff = %.4f" % (cdb * 1e15))
+print("cgd_finger_ff = %.4f" % (cgd * 1e15))
+print("pair_ff = %.2f" % (pair_cap * 1e15))
+print("buffer_ff = %.2f" % (buffer_cap * 1e15))
+print("c_left_ff = %.2f" % (c_left * 1e15))
+print("coupler_ff = %.1f" % (coupler_cap * 1e15))
+print("varactor_low_ff = %.1f" % (branch_at(VTUNE_LOW) * 1e15))
+print("varactor_search_ff = %.1f" % (branch_at(vsearch) * 1e15))
+print("varactor_high_ff = %.1f" % (branch_at(VTUNE_HIGH) * 1e15))
+print("tune_up_mhz = %.1f" % (up / 1e6))
+print("tune_down_mhz = %.1f" % (down / 1e6))
+print("vsearch_v = %.3f" % vsearch)
+print("vsearch_balanced_v = %.2f" % best)

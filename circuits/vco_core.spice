@@ -1,0 +1,89 @@
+* ==============================================================================
+* vco_core.spice    Cross-coupled NMOS pair, varactors and 3-bit bank
+* ==============================================================================
+
+.subckt vco_core tank_p tank_n vbias vtune code2 code1 code0 codeb2 codeb1
++ codeb0 vss
+
+* ------------------------------------------------------------------------------
+* Cross-coupled pair
+* ------------------------------------------------------------------------------
+
+* 14 fingers of 2u: gm/(2/RP+go) = 2.9 at ss_hot with gates and drains at 0.8 V
+xm_p    tank_p  gate_p  vss vss sg13_lv_nmos w=28u l=0.13u ng=14
+xm_n    tank_n  gate_n  vss vss sg13_lv_nmos w=28u l=0.13u ng=14
+
+* 200 fF against about 20 fF of gate load keeps 90% of the swing
+xcg_p   tank_n  gate_p  cap_cmim w=11.5u l=11.5u
+xcg_n   tank_p  gate_n  cap_cmim w=11.5u l=11.5u
+
+* 15 kohm: 3.3 ns with the coupling cap, well above the amplitude loop band
+xrg_p   gate_p  vbias   vss rppd w=0.5u l=28u
+xrg_n   gate_n  vbias   vss rppd w=0.5u l=28u
+
+* ------------------------------------------------------------------------------
+* Varactor pair
+* ------------------------------------------------------------------------------
+
+* Channel side held at vss through rppd, so vreg does not move the C-V.
+* The 2 pF couplers scale 145..720 fF of device C to about 135..530 fF.
+xcv_p   tank_p  var_p   cap_cmim w=36.5u l=36.5u
+xcv_n   tank_n  var_n   cap_cmim w=36.5u l=36.5u
+xmv_p   var_p   vtune   var_p vss sg13_lv_nmos w=120u l=0.4u ng=48
+xmv_n   var_n   vtune   var_n vss sg13_lv_nmos w=120u l=0.4u ng=48
+xrv_p   var_p   vss     vss rppd w=0.5u l=38u
+xrv_n   var_n   vss     vss rppd w=0.5u l=38u
+
+* ------------------------------------------------------------------------------
+* Binary bank
+* ------------------------------------------------------------------------------
+
+* Unit: 35 fF MIM each side, 11u switch for branch Q of about 30 at ss.
+* Bottom plates go to codeb through rppd, so an off switch has its
+* junctions reverse biased at vdd and an on switch sees full gate drive.
+xcb0a_p tank_p  b0a_p   cap_cmim w=4.8u l=4.8u
+xcb0a_n tank_n  b0a_n   cap_cmim w=4.8u l=4.8u
+xsb0a   b0a_p   code0   b0a_n vss sg13_lv_nmos w=11u l=0.13u ng=4
+xrb0a_p b0a_p   codeb0  vss rppd w=0.5u l=38u
+xrb0a_n b0a_n   codeb0  vss rppd w=0.5u l=38u
+
+xcb1a_p tank_p  b1a_p   cap_cmim w=4.8u l=4.8u
+xcb1a_n tank_n  b1a_n   cap_cmim w=4.8u l=4.8u
+xsb1a   b1a_p   code1   b1a_n vss sg13_lv_nmos w=11u l=0.13u ng=4
+xrb1a_p b1a_p   codeb1  vss rppd w=0.5u l=38u
+xrb1a_n b1a_n   codeb1  vss rppd w=0.5u l=38u
+xcb1b_p tank_p  b1b_p   cap_cmim w=4.8u l=4.8u
+xcb1b_n tank_n  b1b_n   cap_cmim w=4.8u l=4.8u
+xsb1b   b1b_p   code1   b1b_n vss sg13_lv_nmos w=11u l=0.13u ng=4
+xrb1b_p b1b_p   codeb1  vss rppd w=0.5u l=38u
+xrb1b_n b1b_n   codeb1  vss rppd w=0.5u l=38u
+
+xcb2a_p tank_p  b2a_p   cap_cmim w=4.8u l=4.8u
+xcb2a_n tank_n  b2a_n   cap_cmim w=4.8u l=4.8u
+xsb2a   b2a_p   code2   b2a_n vss sg13_lv_nmos w=11u l=0.13u ng=4
+xrb2a_p b2a_p   codeb2  vss rppd w=0.5u l=38u
+xrb2a_n b2a_n   codeb2  vss rppd w=0.5u l=38u
+xcb2b_p tank_p  b2b_p   cap_cmim w=4.8u l=4.8u
+xcb2b_n tank_n  b2b_n   cap_cmim w=4.8u l=4.8u
+xsb2b   b2b_p   code2   b2b_n vss sg13_lv_nmos w=11u l=0.13u ng=4
+xrb2b_p b2b_p   codeb2  vss rppd w=0.5u l=38u
+xrb2b_n b2b_n   codeb2  vss rppd w=0.5u l=38u
+xcb2c_p tank_p  b2c_p   cap_cmim w=4.8u l=4.8u
+xcb2c_n tank_n  b2c_n   cap_cmim w=4.8u l=4.8u
+xsb2c   b2c_p   code2   b2c_n vss sg13_lv_nmos w=11u l=0.13u ng=4
+xrb2c_p b2c_p   codeb2  vss rppd w=0.5u l=38u
+xrb2c_n b2c_n   codeb2  vss rppd w=0.5u l=38u
+xcb2d_p tank_p  b2d_p   cap_cmim w=4.8u l=4.8u
+xcb2d_n tank_n  b2d_n   cap_cmim w=4.8u l=4.8u
+xsb2d   b2d_p   code2   b2d_n vss sg13_lv_nmos w=11u l=0.13u ng=4
+xrb2d_p b2d_p   codeb2  vss rppd w=0.5u l=38u
+xrb2d_n b2d_n   codeb2  vss rppd w=0.5u l=38u
+
+* ------------------------------------------------------------------------------
+* Fixed capacitance
+* ------------------------------------------------------------------------------
+
+xcf_p   tank_p  vss     cap_cmim w=16.8u l=16.8u
+xcf_n   tank_n  vss     cap_cmim w=16.8u l=16.8u
+
+.ends vco_core

@@ -1,0 +1,136 @@
+# ==============================================================================
+# lo.py    Whole-circuit figures from the lo bench record
+# ==============================================================================
+
+MIN_CYCLES = 8
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Crossings and windows
+# ------------------------------------------------------------------------------
+
+def crossings(time, values, level, rising=True):
+    """Interpolated times where values pass level in one direction."""
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("record too short")
+    found = []
+    for k in range(1, len(time)):
+        a, b = values[k - 1] - level, values[k] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            found.append(time[k - 1] + (time[k] - time[k - 1]) * a / (a - b))
+    return found
+
+
+def window(edges, start, stop):
+    return [t for t in edges if start <= t <= stop]
+
+
+def mean_frequency(time, values, level, start, stop):
+    edges = window(crossings(time, values, level), start, stop)
+    if len(edges) < MIN_CYCLES + 1:
+        raise MeasureError("only %d edges between %.3g and %.3g s"
+                           % (len(edges), start, stop))
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def first_rise(time, values, level, after=0.0):
+    for t in crossings(time, values, level):
+        if t >= after:
+            return t
+    raise MeasureError("signal never rises through %g" % level)
+
+
+# ------------------------------------------------------------------------------
+# Tank envelope
+# ------------------------------------------------------------------------------
+
+def envelope(time, differential):
+    """Peak of |v| in each half cycle, placed at the peak's time."""
+    zeros = sorted(crossings(time, differential, 0.0, True)
+                   + crossings(time, differential, 0.0, False))
+    peaks = []
+    k = 0
+    for start, stop in zip(zeros, zeros[1:]):
+        best, at = 0.0, None
+        while k < len(time) and time[k] < start:
+            k += 1
+        j = k
+        while j < len(time) and time[j] <= stop:
+            if abs(differential[j]) > best:
+                best, at = abs(differential[j]), time[j]
+            j += 1
+        if at is not None:
+            peaks.append((at, best))
+    return peaks
+
+
+def startup_time(time, differential, enable, settle_start, settle_stop):
+    """Enable to 90% of the mean envelope over the settle window."""
+    peaks = envelope(time, differential)
+    settled = [p for t, p in peaks if settle_start <= t <= settle_stop]
+    if len(settled) < 2 * MIN_CYCLES:
+        raise MeasureError("tank does not oscillate in the settle window")
+    target = 0.9 * sum(settled) / len(settled)
+    for t, p in peaks:
+        if t >= enable and p >= target:
+            return t - enable
+    raise MeasureError("envelope never reaches 90%")
+
+
+# ------------------------------------------------------------------------------
+# LO phases
+# ------------------------------------------------------------------------------
+
+def valid_from(time, values, vdd):
+    """Start of the first cycle from which every cycle reaches 10% and 90%."""
+    edges = crossings(time, values, vdd / 2)
+    if len(edges) < MIN_CYCLES + 1:
+        raise MeasureError("phase does not toggle")
+    good_from = None
+    k = 0
+    for start, stop in zip(edges, edges[1:]):
+        high, low = -1e9, 1e9
+        while k < len(time) and time[k] < start:
+            k += 1
+        j = k
+        while j < len(time) and time[j] <= stop:
+            high = max(high, values[j])
+            low = min(low, values[j])
+            j += 1
+        if high >= 0.9 * vdd and low <= 0.1 * vdd:
+            if good_from is None:
+                good_from = start
+        else:
+            good_from = None
+    if good_from is None:
+        raise MeasureError("last cycle does not swing rail to rail")
+    return good_from
+
+
+def band_margin(low_end, high_end, band_low=2.40e9, band_high=2.50e9):
+    """Least of band_low - f_min and f_max - band_high over the phases, Hz.
+
+    low_end holds each phase's frequency at the high-capacitance end,
+    high_end at the low-capacitance end.
+    """
+    if not low_end or not high_end:
+        raise MeasureError("no phase frequencies")
+    return min(band_low - max(low_end), min(high_end) - band_high)
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean of vdd times the supply current over a window, trapezoidal."""
+    total, span = 0.0, 0.0
+    for k in range(1, len(time)):
+        a, b = max(time[k - 1], start), min(time[k], stop)
+        if b <= a:
+            continue
+        total += 0.5 * (current[k - 1] + current[k]) * (b - a)
+        span += b - a
+    if span < 0.9 * (stop - start):
+        raise MeasureError("record does not cover the power window")
+    return vdd * total / span
