@@ -23,6 +23,11 @@ NEED_UP = 200e6
 NEED_DOWN = 240e6
 
 
+def drain_current(row):
+    # the drain source delivers the current, so it reads negative
+    return -row[2]
+
+
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -53,6 +58,8 @@ _, _, pair = tank.instance(netlist, "vco_core", "xm_p")
 fingers = int(tank.spice_number(pair["ng"]))
 finger_width = tank.spice_number(pair["w"]) / fingers
 length = tank.spice_number(pair["l"])
+
+_, source_model, source = tank.instance(netlist, "vco_core", "xrs_p")
 
 _, _, coupler = tank.instance(netlist, "vco_core", "xcv_p")
 _, _, varactor = tank.instance(netlist, "vco_core", "xmv_p")
@@ -97,6 +104,46 @@ design = min(table, key=lambda row: abs(row[0] - V_DESIGN))
 if abs(design[0] - V_DESIGN) > 1e-6:
     raise SystemExit("lut: sweep misses the design point")
 _, id_finger, gm_finger, go_finger = design
+
+# ------------------------------------------------------------------------------
+# Degenerated pair device, DC
+# ------------------------------------------------------------------------------
+
+# The table gives the finger's own gm. The pair sees it through the source
+# resistor, so its start-up Gm and go come from one side of the pair as drawn.
+stage = ("xm d g s 0 sg13_lv_nmos w=%s l=%s ng=%s\n"
+         "xrs s 0 0 %s w=%s l=%s\n"
+         % (pair["w"], pair["l"], pair["ng"], source_model, source["w"],
+            source["l"]))
+deck = header + stage + """
+vd d 0 %g
+vg g 0 %g
+.control
+foreach vgv %g %g
+  alter vg dc = $vgv
+  op
+  echo "stage_g $vgv $&v(s) $&i(vd)"
+end
+alter vg dc = %g
+foreach vdv %g %g
+  alter vd dc = $vdv
+  op
+  echo "stage_d $vdv $&v(s) $&i(vd)"
+end
+.endc
+.end
+""" % (V_DESIGN, V_DESIGN, V_DESIGN - 0.01, V_DESIGN + 0.01, V_DESIGN,
+       V_DESIGN - 0.02, V_DESIGN + 0.02)
+gate_rows = spice.run(deck, folder, "stage", "stage_g")
+drain_rows = spice.run(deck, folder, "stage", "stage_d")
+if len(gate_rows) != 2 or len(drain_rows) != 2:
+    raise SystemExit("lut: degenerated stage sweep incomplete")
+gm_stage = (drain_current(gate_rows[1]) - drain_current(gate_rows[0])) / 0.02
+go_stage = (drain_current(drain_rows[1]) - drain_current(drain_rows[0])) / 0.04
+id_stage = (drain_current(gate_rows[0]) + drain_current(gate_rows[1])) / 2
+source_v = (gate_rows[0][1] + gate_rows[1][1]) / 2
+if gm_stage <= 0 or id_stage <= 0:
+    raise SystemExit("lut: degenerated stage has no gain")
 
 # ------------------------------------------------------------------------------
 # One finger, capacitances
@@ -207,7 +254,8 @@ buffer_cap = spice.run(deck, folder, "buffer", "buffer")[0][0]
 
 gm = fingers * gm_finger
 go = fingers * go_finger
-gm_ratio = gm / (2 / rp_low + go)
+gm_ratio_bare = gm / (2 / rp_low + go)
+gm_ratio = gm_stage / (2 / rp_low + go_stage)
 pair_cap = fingers * (cgs + cdb + 4 * cgd)
 c_left = min(tank.node_capacitance(inductance, resistance, f) - pair_cap
              - buffer_cap for f in (F_LOW, F_HIGH))
@@ -239,7 +287,11 @@ print("rp_ohm = %.1f" % rp_low)
 print("gm_id = %.3f" % (gm_finger / id_finger))
 print("gm_ms = %.3f" % (gm * 1e3))
 print("go_ms = %.4f" % (go * 1e3))
-print("id_startup_ma = %.3f" % (2 * fingers * id_finger * 1e3))
+print("gm_stage_ms = %.3f" % (gm_stage * 1e3))
+print("go_stage_ms = %.4f" % (go_stage * 1e3))
+print("source_v = %.4f" % source_v)
+print("id_startup_ma = %.3f" % (2 * id_stage * 1e3))
+print("gm_ratio_bare = %.3f" % gm_ratio_bare)
 print("gm_ratio = %.3f" % gm_ratio)
 print("cgs_finger_ff = %.4f" % (cgs * 1e15))
 print("cdb_finger_ff = %.4f" % (cdb * 1e15))

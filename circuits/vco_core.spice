@@ -9,9 +9,16 @@
 * Cross-coupled pair
 * ------------------------------------------------------------------------------
 
-* 14 fingers of 2u: gm/(2/RP+go) = 2.9 at ss_hot with gates and drains at 0.8 V
-xm_p    tank_p  gate_p  vss vss sg13_lv_nmos w=28u l=0.13u ng=14
-xm_n    tank_n  gate_n  vss vss sg13_lv_nmos w=28u l=0.13u ng=14
+* 28 fingers of 2u: degenerated Gm/(2/RP+go) = GMSS at ss_hot with gates and
+* drains at 0.8 V
+xm_p    tank_p  gate_p  src_p vss sg13_lv_nmos w=56u l=0.13u ng=28
+xm_n    tank_n  gate_n  src_n vss sg13_lv_nmos w=56u l=0.13u ng=28
+
+* 56 ohm per side makes the pair's large-signal Gm fall as the swing grows,
+* so the swing follows vbias smoothly down to zero. An undegenerated pair
+* has a hard onset and holds no swing below about 0.68 V.
+xrs_p   src_p   vss     vss rppd w=10u l=1.9u
+xrs_n   src_n   vss     vss rppd w=10u l=1.9u
 
 * 200 fF against about 20 fF of gate load keeps 90% of the swing
 xcg_p   tank_n  gate_p  cap_cmim w=11.5u l=11.5u
@@ -83,7 +90,7 @@ xrb2d_n b2d_n   codeb2  vss rppd w=0.5u l=38u
 * Fixed capacitance
 * ------------------------------------------------------------------------------
 
-xcf_p   tank_p  vss     cap_cmim w=16.8u l=16.8u
-xcf_n   tank_n  vss     cap_cmim w=16.8u l=16.8u
+xcf_p   tank_p  vss     cap_cmim w=13.8u l=13.8u
+xcf_n   tank_n  vss     cap_cmim w=13.8u l=13.8u
 
 .ends vco_core

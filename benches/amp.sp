@@ -1,0 +1,59 @@
+* amp.sp    Amplitude loop step response on the running VCO
+
+* ==============================================================================
+* Stimulus
+* ==============================================================================
+
+.param tstep = 300n
+
+vdd     vdd     0       {vdd}
+ven     en_src  0       pwl(0 0 5n 0 6n {vdd})
+ren     en_src  en      1k
+
+* The regulator keeps its own 0.8 V, so only the amplitude set point moves
+vref_r  rref_src 0      {vref}
+rref_r  rref_src ref_reg 1k
+vref_a  aref_src 0      pwl(0 {vref} {tstep} {vref} {tstep+1n} {1.05*vref})
+rref_a  aref_src ref_amp 1k
+
+vtune   tune_src 0      0.55
+rtune   tune_src tune   1k
+vhi     hi      0       {vdd}
+vlo     lo      0       0
+rc2     hi      code2   1k
+rcb2    lo      codeb2  1k
+rc1     lo      code1   1k
+rcb1    hi      codeb1  1k
+rc0     lo      code0   1k
+rcb0    hi      codeb0  1k
+
+* Seeded start-up noise
+ikick   tank_p  tank_n  dc 0 trrandom(2 10p 0 3u)
+
+* ==============================================================================
+* VCO
+* ==============================================================================
+
+x_reg   vdd     0       en      ref_reg vreg    regulator
+x_amp   vdd     0       en      ref_amp vreg    tank_p  tank_n  vbias   amp_loop
+x_ind   tank_p  tank_n  vreg    tank_inductor
+x_core  tank_p  tank_n  vbias   tune    code2   code1   code0   codeb2  codeb1
++       codeb0  0       vco_core
+
+* Buffer inputs
+xc_bp   tank_p  0       cap_cmim w=4.47u l=4.47u
+xc_bn   tank_n  0       cap_cmim w=4.47u l=4.47u
+
+.control
+set num_threads=1
+save v(tank_p) v(tank_n) v(vreg) v(vbias) v(ref_amp) i(vdd)
+tran 2p 500n 0 2p
+let vdiff = v(tank_p) - v(tank_n)
+wrdata tank.txt vdiff v(ref_amp)
+meas tran drain_peak_v max v(tank_p)
+meas tran vreg_settled avg v(vreg) from=250n to=300n
+meas tran vbias_settled avg v(vbias) from=250n to=300n
+meas tran idd_ma avg i(vdd) from=250n to=300n
+wrdata rail.txt v(vreg) v(vbias)
+.endc
+.end

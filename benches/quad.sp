@@ -1,0 +1,75 @@
+lerwick-lo quad bench
+* ==============================================================================
+* quad.sp    Buffers, divider and TSPC from a tank-like source
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+vbuf    vdd_buf  0      {vdd}
+vdiv    vdd_div  0      {vdd}
+vtspc   vdd_tspc 0      {vdd}
+
+* count_en from the logic level through 1 kohm
+ven     en_src   0      {vdd}
+xren    en_src   count_en 0      rppd   w=1u l=3.8u
+
+* ------------------------------------------------------------------------------
+* Tank-like source
+* ------------------------------------------------------------------------------
+
+* 0.8 V +- 0.4 V at 4.9 GHz behind 300 ohm, the single-ended RP/2 of the tank
+vsrc_p  src_p    0      sin(0.8 0.4 4.9g 0 0 0)
+vsrc_n  src_n    0      sin(0.8 0.4 4.9g 0 0 180)
+xrsrc_p src_p    tank_p 0      rppd   w=4u l=4.3u
+xrsrc_n src_n    tank_n 0      rppd   w=4u l=4.3u
+
+* ------------------------------------------------------------------------------
+* Chain under test
+* ------------------------------------------------------------------------------
+
+xbuf_p  tank_p   clk_p  vdd_buf  0      vco_buffer
+xbuf_n  tank_n   clk_n  vdd_buf  0      vco_buffer
+
+xdiv    clk_p clk_n lo_i_p lo_q_p lo_i_n lo_q_n q0 q90 q180 q270 vdd_div 0 div2_quad
+
+xtspc   q0 q90 q180 q270 count_en div16 vdd_tspc 0 tspc_div8
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+
+* 50 fF mixer load on each phase, 10 fF of logic input on div16
+xcl_ip  lo_i_p   0      cap_cmim w=5.77u l=5.77u
+xcl_qp  lo_q_p   0      cap_cmim w=5.77u l=5.77u
+xcl_in  lo_i_n   0      cap_cmim w=5.77u l=5.77u
+xcl_qn  lo_q_n   0      cap_cmim w=5.77u l=5.77u
+xcl_d16 div16    0      cap_cmim w=2.58u l=2.58u
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save v(lo_i_p) v(lo_q_p) v(lo_i_n) v(lo_q_n) v(div16) v(vdd_div) i(vbuf) i(vdiv) i(vtspc)
+tran 1p 30n 10n 1p
+
+meas tran vsupply avg v(vdd_div) from=10n to=30n
+meas tran ibuf    avg i(vbuf)    from=10n to=30n
+meas tran idiv    avg i(vdiv)    from=10n to=30n
+meas tran itspc   avg i(vtspc)   from=10n to=30n
+let buffer_mw = -1e3 * vsupply * ibuf
+let div_mw    = -1e3 * vsupply * idiv
+let tspc_mw   = -1e3 * vsupply * itspc
+echo "buffer_power_mw = $&buffer_mw"
+echo "div_power_mw = $&div_mw"
+echo "tspc_power_mw = $&tspc_mw"
+
+set wr_singlescale
+set wr_vecnames
+wrdata quad_phases.txt v(lo_i_p) v(lo_q_p) v(lo_i_n) v(lo_q_n) v(div16)
+.endc
+
+.end

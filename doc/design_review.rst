@@ -1,0 +1,139 @@
+=======================
+lerwick-lo design review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by working concrete failing cases
+through it. The table below carries each finding with its severity, the fix
+taken into the design and the run that covers it. A row of the sign-off
+configuration is named as ``bench.figure``. Where the covering run is not
+built yet, the row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - With the gates at 0.8 V and the pair sized for 2.5 times the loss at
+       ss_hot, nothing limits the swing short of triode, so the drain peaks
+       near 1.5 V against 1.32 V.
+     - fatal
+     - Amplitude loop (amp_loop) on MIM-coupled gates, vbias starting at
+       vreg, rail soft start of about 100 ns.
+     - ``lo.drain_peak_v`` and ``lo.startup_ns`` at every corner,
+       ``amp.overshoot_pct`` (amp bench)
+   * - R2
+     - A varactor whose gate sits at the tank's 0.8 V DC tunes only for vtune
+       below about 0.6 V, so vsearch = 0.55 V leaves 5 to 40 MHz of upward
+       tuning.
+     - fatal
+     - Varactor channel AC-coupled to the tank through 2 pF and held at vss
+       through rppd, gate on vtune. vsearch is chosen from the first-harmonic
+       C-V so that every code tunes at least 200 MHz up and 240 MHz down.
+     - ``lo.f_low_ghz``, ``lo.f_high_ghz``, ``lo.band_margin_mhz`` at every
+       corner, own rows ``lo.tune_up_mhz`` and ``lo.tune_down_mhz``, and the
+       split printed by the lut bench (``lut.tune_up_mhz``,
+       ``lut.tune_down_mhz``, ``lut.vsearch_balanced_v``)
+   * - R3
+     - Reading the counter at the reference edge that closes the window reads
+       28 or 29 counts at 5.00 GHz, or a torn value.
+     - serious
+     - Window, counter and compare in the div16 domain, single-bit flags
+       back to the reference domain, 6 reference cycles a step.
+     - ``tests/rtl/tb_lo_search.sv`` (edge-of-count cases), lo bench at
+       every corner
+   * - R4
+     - Unequal loads on the four 50% nodes skew two edges by 2.7 ps
+       (2.4 degrees) before mismatch.
+     - serious
+     - Identical copies of the TSPC clock gate on all four nodes, and the
+       quad bench includes the TSPC and its copies.
+     - ``quad.phase_error_deg``, ``quad.duty_min_pct``,
+       ``quad.duty_max_pct`` with 20 samples at every corner
+   * - R5
+     - A noiseless symmetric deck need never oscillate, and a dead VCO then
+       looks like a search that chose code 000.
+     - serious
+     - The benches start the tank from a seeded random current sized from
+       ``.noise`` (kick bench). The logic raises fail and keeps done low
+       when a window counts fewer than 16 or when the div16 domain stops
+       acknowledging windows.
+     - kick bench, ``lo.startup_ns``, the stuck-div16 cases of
+       ``tests/rtl/tb_lo_search.sv``
+   * - R6
+     - Power taken at the ss_hot sizing current gives 11 to 13 mW.
+     - serious
+     - The amplitude loop sets the steady current, and power is taken at tt
+       from the oscillating current after the search.
+     - ``lo.power_mw`` at tt
+   * - R7
+     - The whole-circuit run at 1 ps steps exceeds the default time-out.
+     - serious
+     - Largest step 2 ps, 60 minutes allowed on lo, faults aimed at short
+       benches, sampled rows with their corners.
+     - lo run time per corner in the README results table
+   * - R8
+     - A time-averaged C-V and the series-form inductance keep the model
+       from 0.5% frequency agreement.
+     - serious
+     - The model must use Lp = L(1 + 1/Q^2) and first-harmonic capacitance.
+       The model is not built yet.
+     - ``model.freq_error_pct`` (pending)
+   * - R9
+     - Pushing taken only at vsearch misses the control voltage, where
+       df/dvreg can equal the VCO gain.
+     - serious
+     - The AC-coupled varactor of R2 removes vreg from its bias, and the
+       push figure is the worst over codes 0, 4 and 7 and over vtune.
+     - ``push.df_lo_khz`` at every corner
+   * - R10
+     - The static divider toggles near 5.6 GHz at code 000 during the search
+       at 1.08 V.
+     - minor
+     - Toggle rate of 5.6 GHz budgeted at ss_hot and ss_cold with the full
+       load.
+     - lo bench at the slow corners, toggle run of the quad bench
+   * - R11
+     - Node capacitances computed with 2 nH instead of 2.02 nH were 1% high.
+     - minor
+     - Node capacitance taken as 2/(w^2 Lp).
+     - ``lut.c_left_ff`` (``tools/lomeasure/tank.py``)
+
+2. Second review cases
+======================
+
+The two cases below came from a second reading of the plan. Both held for the
+plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - The range rows judge the one code that a single lo run chose. A
+       window that can read either of two counts can ship a code whose
+       varactor reaches only 4.98 GHz.
+     - The lo bench prints the tuning from vsearch to each end of the
+       control range, and the project's own rows hold it to at least
+       200 MHz up and 240 MHz down at every corner, so either neighbour of
+       a code is covered.
+     - own rows ``tune_up`` and ``tune_down`` (``lo.tune_up_mhz``,
+       ``lo.tune_down_mhz``)
+   * - S2
+     - A vref step moves vreg too, and the swing of a voltage-biased VCO
+       follows vreg on its own, so a poorly damped amplitude loop shows
+       little overshoot.
+     - The amp bench drives the regulator and the amplitude loop from
+       separate references and steps only the loop's.
+     - ``amp.overshoot_pct`` at every corner
