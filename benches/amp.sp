@@ -53,7 +53,9 @@ wrdata tank.txt vdiff v(ref_amp)
 meas tran drain_peak_v max v(tank_p)
 meas tran vreg_settled avg v(vreg) from=250n to=300n
 meas tran vbias_settled avg v(vbias) from=250n to=300n
-meas tran idd_ma avg i(vdd) from=250n to=300n
+meas tran idd avg i(vdd) from=250n to=300n
+let idd_ma = -1e3*idd
+echo "idd_ma = $&idd_ma"
 wrdata rail.txt v(vreg) v(vbias)
 .endc
 .end

@@ -66,9 +66,11 @@ linearize
 let tank_p = v(xlo.tank_p)
 let tank_n = v(xlo.tank_n)
 let isupply = -i(vsupply)
+let vreg = v(xlo.vreg)
+let vbias = v(xlo.vbias)
 set wr_singlescale
 set wr_vecnames
-wrdata lo_wave.txt tank_p tank_n lo_i_p lo_q_p lo_i_n lo_q_n done fail code2 code1 code0 isupply
+wrdata lo_wave.txt tank_p tank_n lo_i_p lo_q_p lo_i_n lo_q_n done fail code2 code1 code0 isupply vreg vbias
 .endc
 
 .end

@@ -12,8 +12,10 @@
 
 .param dv      = 50m
 .param t_start = 250n
-.param t_point = 150n
-.param t_meas  = 20n
+.param t_point = 270n
+.param t_vreg  = 90n
+.param t_vdd   = 180n
+.param t_ramp  = 10n
 
 * ------------------------------------------------------------------------------
 * VCO on a forced rail
@@ -45,19 +47,22 @@ vss     vss 0 0
 .param c2 = 0 c1 = 0 c0 = 0
 .param t0 = {t_start} t1 = {t_start+t_point} t2 = {t_start+2*t_point}
 
-* each point: settle, vreg raised at 70 ns, vdd raised at 110 ns
+* Each point settles, then vreg is raised, then vdd on top of it. Both
+* return at the next vtune step. The amplitude loop needs about 60 ns to
+* settle after a rail step, so every step ramps over 10 ns and each window
+* closes 80 ns or more after it.
 vsupply vdd_src 0 pwl(0 {vdd}
-+ {t0+110n} {vdd} {t0+111n} {vdd+dv} {t1} {vdd+dv} {t1+1n} {vdd}
-+ {t1+110n} {vdd} {t1+111n} {vdd+dv} {t2} {vdd+dv} {t2+1n} {vdd}
-+ {t2+110n} {vdd} {t2+111n} {vdd+dv})
++ {t0+t_vdd} {vdd} {t0+t_vdd+t_ramp} {vdd+dv} {t1} {vdd+dv} {t1+t_ramp} {vdd}
++ {t1+t_vdd} {vdd} {t1+t_vdd+t_ramp} {vdd+dv} {t2} {vdd+dv} {t2+t_ramp} {vdd}
++ {t2+t_vdd} {vdd} {t2+t_vdd+t_ramp} {vdd+dv})
 rsupply vdd_src vdd 0.2
 vvreg   vreg_src 0 pwl(0 {vref}
-+ {t0+70n} {vref} {t0+71n} {vref+dv} {t0+110n} {vref+dv} {t0+111n} {vref}
-+ {t1+70n} {vref} {t1+71n} {vref+dv} {t1+110n} {vref+dv} {t1+111n} {vref}
-+ {t2+70n} {vref} {t2+71n} {vref+dv} {t2+110n} {vref+dv} {t2+111n} {vref})
++ {t0+t_vreg} {vref} {t0+t_vreg+t_ramp} {vref+dv} {t1} {vref+dv} {t1+t_ramp} {vref}
++ {t1+t_vreg} {vref} {t1+t_vreg+t_ramp} {vref+dv} {t2} {vref+dv} {t2+t_ramp} {vref}
++ {t2+t_vreg} {vref} {t2+t_vreg+t_ramp} {vref+dv})
 rvreg   vreg_src vreg 0.1
-vvtune  vtune_src 0 pwl(0 0.1 {t1} 0.1 {t1+2n} {vsearch} {t2} {vsearch}
-+ {t2+2n} 1.0)
+vvtune  vtune_src 0 pwl(0 0.1 {t1} 0.1 {t1+t_ramp} {vsearch} {t2} {vsearch}
++ {t2+t_ramp} 1.0)
 rvtune  vtune_src vtune 1k
 venable en_src 0 pulse(0 {vdd} 1n 200p 200p 1 2)
 renable en_src en 50
@@ -105,8 +110,8 @@ foreach code 0 4 7
     alterparam c0 = 1
   end
   reset
-  tran 5p 700n 0 4p
-  meas tran ivreg avg i(vvreg) from=300n to=320n
+  tran 5p 1060n 0 5p
+  meas tran ivreg avg i(vvreg) from=290n to=330n
   let rl = abs(0.8/ivreg)
   echo "load_ohm_$code = $&rl"
   alter rload = $&rl

@@ -48,18 +48,38 @@ xcl_qn  lo_q_n   0      cap_cmim w=5.77u l=5.77u
 xcl_d16 div16    0      cap_cmim w=2.58u l=2.58u
 
 * ------------------------------------------------------------------------------
+* Initial state
+* ------------------------------------------------------------------------------
+
+* Both clocks start at the buffer trip point, where the two latches are half
+* open and the only DC solution of the ring is its metastable midpoint. With
+* mismatch that point is often not found, and the fallback transient op can
+* hang or leave the ring metastable. The latch and TSPC nodes are therefore
+* set to one valid state.
+.ic v(xdiv.a)=0            v(xdiv.ab)={vdd}
+.ic v(xdiv.b)=0            v(xdiv.bb)={vdd}
+
+* q0 starts low, so stage 1 and 2 clocks are low and stage 3 clock is high
+.ic v(xtspc.t1)={vdd}      v(xtspc.xdiv1.x)=0     v(xtspc.xdiv1.y)={vdd}
+.ic v(xtspc.t2)=0          v(xtspc.xdiv2.x)={vdd} v(xtspc.xdiv2.y)={vdd}
+.ic v(xtspc.t3)={vdd}      v(xtspc.xdiv3.x)=0     v(xtspc.xdiv3.y)=0
+
+* ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
 .control
 set num_threads=1
 save v(lo_i_p) v(lo_q_p) v(lo_i_n) v(lo_q_n) v(div16) v(vdd_div) i(vbuf) i(vdiv) i(vtspc)
-tran 1p 30n 10n 1p
 
-meas tran vsupply avg v(vdd_div) from=10n to=30n
-meas tran ibuf    avg i(vbuf)    from=10n to=30n
-meas tran idiv    avg i(vdiv)    from=10n to=30n
-meas tran itspc   avg i(vtspc)   from=10n to=30n
+* The self-bias of the buffers settles with 1.2 ns, so 8 ns leaves it well
+* settled. The 16 ns window still holds four div16 periods.
+tran 1p 24n 8n 1p
+
+meas tran vsupply avg v(vdd_div) from=8n to=24n
+meas tran ibuf    avg i(vbuf)    from=8n to=24n
+meas tran idiv    avg i(vdiv)    from=8n to=24n
+meas tran itspc   avg i(vtspc)   from=8n to=24n
 let buffer_mw = -1e3 * vsupply * ibuf
 let div_mw    = -1e3 * vsupply * idiv
 let tspc_mw   = -1e3 * vsupply * itspc

@@ -46,9 +46,11 @@ xm_dl   peak    nbias   vss     vss     sg13_lv_nmos w=1u   l=2u    ng=1
 * 200 fF droops 10 mV/ns at 2 uA, fast against the loop
 xc_hold peak    vss     cap_cmim w=11.5u l=11.5u
 
-* Two devices like the detector, at the same current
+* The detector conducts in short pulses at the peaks, so its Vgs there is
+* above the DC Vgs of equal devices. One device of half the detector's width
+* takes up part of that offset (0.45 V peak at tt, against 0.48 V with two).
+* A quarter width lowers the set point onto the fold of the pair.
 xm_r1   vdd     vref    replica vss     sg13_lv_nmos w=2u   l=0.13u ng=1
-xm_r2   vdd     vref    replica vss     sg13_lv_nmos w=2u   l=0.13u ng=1
 xm_rl   replica nbias   vss     vss     sg13_lv_nmos w=1u   l=2u    ng=1
 
 * ------------------------------------------------------------------------------
@@ -68,7 +70,10 @@ xm_mo   vbias   pull    vss     vss     sg13_lv_nmos w=2u   l=1u    ng=1
 
 * 50 kohm turns the 8 uA tail into 0.4 V of range below vreg. The capacitor
 * goes to vreg, so vbias follows the rail ramp at start-up.
+* 3 pF puts the loop crossover near 10 MHz, below the pole of the pair's
+* gate coupling at about 25 MHz. With 1 pF the envelope overshot a vref
+* step by 43%.
 xr_vb   vreg    vbias   vss     rppd    w=0.5u l=96u
-xc_vb   vreg    vbias   cap_cmim w=25.8u l=25.8u
+xc_vb   vreg    vbias   cap_cmim w=44.7u l=44.7u
 
 .ends amp_loop

@@ -9,22 +9,23 @@
 * Cross-coupled pair
 * ------------------------------------------------------------------------------
 
-* 28 fingers of 2u: degenerated Gm/(2/RP+go) = GMSS at ss_hot with gates and
-* drains at 0.8 V
+* 28 fingers of 2u: degenerated Gm/(2/RP+go) = 2.1 at tt and 1.9 at ss_hot
+* with gates and drains at 0.8 V, 4.3 mA at tt before the amplitude loop acts
 xm_p    tank_p  gate_p  src_p vss sg13_lv_nmos w=56u l=0.13u ng=28
 xm_n    tank_n  gate_n  src_n vss sg13_lv_nmos w=56u l=0.13u ng=28
 
 * 56 ohm per side makes the pair's large-signal Gm fall as the swing grows,
-* so the swing follows vbias smoothly down to zero. An undegenerated pair
-* has a hard onset and holds no swing below about 0.68 V.
+* so the amplitude loop can hold 0.4 V. An undegenerated pair has a hard
+* onset and holds no swing below about 0.68 V, and less degeneration (36 ohm
+* with 42 fingers) moves that fold only to 0.45 V.
 xrs_p   src_p   vss     vss rppd w=10u l=1.9u
 xrs_n   src_n   vss     vss rppd w=10u l=1.9u
 
-* 200 fF against about 20 fF of gate load keeps 90% of the swing
-xcg_p   tank_n  gate_p  cap_cmim w=11.5u l=11.5u
-xcg_n   tank_p  gate_n  cap_cmim w=11.5u l=11.5u
+* 300 fF against about 100 fF of gate load keeps three quarters of the swing
+xcg_p   tank_n  gate_p  cap_cmim w=14.1u l=14.1u
+xcg_n   tank_p  gate_n  cap_cmim w=14.1u l=14.1u
 
-* 15 kohm: 3.3 ns with the coupling cap, well above the amplitude loop band
+* 15 kohm: 4.5 ns with the coupling cap, well above the amplitude loop band
 xrg_p   gate_p  vbias   vss rppd w=0.5u l=28u
 xrg_n   gate_n  vbias   vss rppd w=0.5u l=28u
 
@@ -90,7 +91,7 @@ xrb2d_n b2d_n   codeb2  vss rppd w=0.5u l=38u
 * Fixed capacitance
 * ------------------------------------------------------------------------------
 
-xcf_p   tank_p  vss     cap_cmim w=13.8u l=13.8u
-xcf_n   tank_n  vss     cap_cmim w=13.8u l=13.8u
+xcf_p   tank_p  vss     cap_cmim w=14.3u l=14.3u
+xcf_n   tank_n  vss     cap_cmim w=14.3u l=14.3u
 
 .ends vco_core

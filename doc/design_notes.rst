@@ -11,17 +11,45 @@ cause and fix, in the order in which it was met.
 1.1 Amplitude has a hard onset
 ------------------------------
 
-With a fixed gate bias the tank swing was either zero or limited by triode
-at 0.65 to 0.78 V peak. At tt, code 4, a bias of 0.45 V let a 0.4 V start
-decay and 0.50 V grew it to 0.67 V. The cause is the tail-less pair itself.
-A square-law device cut off for part of the cycle has a large-signal Gm that
-rises with the swing, so no fixed bias holds 0.4 V. The amplitude loop must
-therefore stabilise an amplitude that is unstable open loop, and its
-crossover must sit above the envelope growth rate of the tank (a few
-nanoseconds for 10% excess Gm). The core was kept, and the loop is designed
-to this.
+With a fixed gate bias the tank swing was either zero or limited at 0.68 to
+0.83 V peak (tt, code 4, vbias ramped down from 0.75 V, the swing collapsed
+below 0.52 V). Closed round the amplitude loop the envelope then cycled
+between zero and 0.73 V peak every 100 ns, with the drain at 1.63 V. The
+cause is the bare pair at its onset. It reaches the loss there in moderate
+inversion, where a device cut off for part of the cycle has a large-signal
+Gm that rises with the swing, so no bias holds 0.4 V. A wider pair with a
+smaller gate coupling (0.5 of the swing) moved the fold only to 0.65 V.
 
-1.2 Noise current read through a sense resistor
+The fix is a 56 ohm rppd in each source. The degenerated device is close to
+a linear rectifier, whose large-signal Gm falls as the swing grows, and the
+swing now follows vbias continuously. The pair grew from 14 to 28 fingers,
+and the fixed MIM shrank by the pair's extra capacitance. At tt the loop
+now settles without cycling. The cost is start-up margin. The degenerated
+Gm is 2.1 times the loss at tt and 1.9 at ss_hot against the 2.5 of the
+sizing rule. With 42 fingers and 36 ohm the rule held (2.7 at ss_hot), but
+the fold rose to about 0.45 V, above the set point.
+
+1.2 A lower set point reached the fold
+--------------------------------------
+
+With a replica equal to the detector pair the loop settled at 0.47 V peak
+at tt, with the drain at 1.31 V. The detector conducts in short pulses at
+the peaks, so its Vgs there is above the DC Vgs of the replica. A replica of
+a quarter of the detector's width lowered the set point onto the fold of
+the degenerated pair (about 0.35 V), and the envelope cycled again. With
+one replica device of half the width the loop settles at 0.45 V peak, and
+the drain stays at 1.28 V.
+
+1.3 Amplitude loop underdamped
+------------------------------
+
+With 1 pF on vbias the envelope overshot a 5% step of the loop's own vref by
+43% (amp bench, tt). The loop's crossover, near 40 MHz, sat above the pole
+of the pair's gate coupling (15 kohm with about 400 fF, 26 MHz). The vbias
+capacitor is now 3 pF, which gives 8.5% overshoot. A 5 pF capacitor gave
+6.8% but had not settled from start-up by the time of the step.
+
+1.4 Noise current read through a sense resistor
 -----------------------------------------------
 
 The first ``.noise`` run of the tank read the current through a 1 ohm

@@ -15,8 +15,7 @@ from lomeasure import edges, lo, tank  # noqa: E402
 CODES = (0, 4, 7)
 POINTS = ("0.1", "vsearch", "1.0")
 RIPPLE = 0.020
-WINDOWS = {"nominal": (50e-9, 70e-9), "vreg": (90e-9, 110e-9),
-           "vdd": (130e-9, 150e-9)}
+WINDOW = 20e-9
 
 
 def fail(message):
@@ -53,7 +52,10 @@ def main():
     if not folder:
         fail("SIGNOFF_DIR is not set")
     schedule = params(os.path.join(folder, "run.sp"),
-                      ("t_start", "t_point", "dv"))
+                      ("t_start", "t_point", "t_vreg", "t_vdd", "dv"))
+    # each window closes as the next rail step starts
+    windows = {"nominal": schedule["t_vreg"], "vreg": schedule["t_vdd"],
+               "vdd": schedule["t_point"]}
     rejection = figures_in_log(os.path.join(folder, "run.log"), "psrr_db_")
     if sorted(rejection) != sorted(CODES):
         fail("run.log lacks the rejection of codes %s" % (CODES,))
@@ -72,12 +74,13 @@ def main():
             start = schedule["t_start"] + k * schedule["t_point"]
             try:
                 f = {name: lo.mean_frequency(time, waves["vd"], 0.0,
-                                             start + a, start + b)
-                     for name, (a, b) in WINDOWS.items()}
+                                             start + end - WINDOW, start + end)
+                     for name, end in windows.items()}
             except lo.MeasureError as error:
                 fail("code %d, vtune %s: %s" % (code, point, error))
             by_vreg = (f["vreg"] - f["nominal"]) / schedule["dv"]
-            by_vdd = (f["vdd"] - f["nominal"]) / schedule["dv"]
+            # vdd is raised on top of the raised vreg
+            by_vdd = (f["vdd"] - f["vreg"]) / schedule["dv"]
             shift = RIPPLE * (gain * abs(by_vreg) + abs(by_vdd)) / 2
             print("df_code%d_vtune%d_khz = %.4g" % (code, k, shift / 1e3))
             if worst is None or shift > worst[0]:
