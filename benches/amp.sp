@@ -28,7 +28,7 @@ rc0     lo      code0   1k
 rcb0    hi      codeb0  1k
 
 * Seeded start-up noise
-ikick   tank_p  tank_n  dc 0 trrandom(2 10p 0 3u)
+ikick   tank_p  tank_n  dc 0 trrandom(2 40p 0 1.12u 0)
 
 * ==============================================================================
 * VCO

@@ -33,7 +33,7 @@ rdummy  dummy  0 1k
 noise v(sense) vdummy lin 3 4.8e9 5e9
 setplot noise1
 let density = onoise_spectrum[1]^2
-let sigma_ua = sqrt(density/(2*10e-12))*1e6
+let sigma_ua = sqrt(density/(2*40e-12))*1e6
 let density_a2hz = density
 echo "density_a2hz = $&density_a2hz"
 echo "sigma_ua = $&sigma_ua"

@@ -11,9 +11,10 @@
 * ------------------------------------------------------------------------------
 
 .param t_en         = 5n
-.param t_search_end = 860n
+.param t_search_end = 840n
+.param t_ramp       = 20n
 .param t_high_end   = 900n
-.param t_low_end    = 940n
+.param t_low_end    = 960n
 
 * ------------------------------------------------------------------------------
 * Device under test
@@ -40,21 +41,37 @@ vrefclk ref_src 0 pulse(0 {vdd} 7.3n 200p 200p 12.3n 25n)
 rrefclk ref_src ref_pin 50
 vvref vref_src 0 {vref}
 rvref vref_src vref_pin 1k
+* vtune ramps, because a control loop never steps it and the amplitude
+* loop needs tens of nanoseconds to follow
 vvtune vtune_src 0 pwl(0 {vsearch} {t_search_end} {vsearch}
-+ {t_search_end+2n} 0.1 {t_high_end} 0.1 {t_high_end+2n} 1.0)
++ {t_search_end+t_ramp} 0.1 {t_high_end} 0.1 {t_high_end+t_ramp} 1.0)
 rvtune vtune_src vtune_pin 1k
 
-* Seeded noise current into the tank, sized from .noise of the tank
-ikick xlo.tank_p xlo.tank_n dc 0 trrandom(2 10p 0 2.7u 0)
+* Seeded noise current into the tank, sized from .noise of the tank. 40 ps
+* steps of 1.12 uA rms carry its 1.0e-22 A^2/Hz (tt) to 5 GHz with far fewer
+* breakpoints than 10 ps steps.
+ikick xlo.tank_p xlo.tank_n dc 0 trrandom(2 40p 0 1.12u 0)
+
+* At ss_cold the operating point of the latch ring and the TSPC was not
+* found and the transient op failed, so their nodes start in one valid state
+.ic v(xlo.xdiv.a)=0            v(xlo.xdiv.ab)={vdd}
+.ic v(xlo.xdiv.b)=0            v(xlo.xdiv.bb)={vdd}
+.ic v(xlo.xtspc.t1)={vdd}      v(xlo.xtspc.xdiv1.x)=0     v(xlo.xtspc.xdiv1.y)={vdd}
+.ic v(xlo.xtspc.t2)=0          v(xlo.xtspc.xdiv2.x)={vdd} v(xlo.xtspc.xdiv2.y)={vdd}
+.ic v(xlo.xtspc.t3)={vdd}      v(xlo.xtspc.xdiv3.x)=0     v(xlo.xtspc.xdiv3.y)=0
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
-.tran 10p 940n 0 2p
+.tran 10p 960n 0 2p
 
 .control
 save xlo.tank_p xlo.tank_n lo_i_p lo_q_p lo_i_n lo_q_n done fail code2 code1 code0 i(vsupply) en_pin xlo.vreg xlo.vbias
+* d_cosim makes ngspice drop trtol to 1 for the whole circuit. Over the
+* first 150 ns at tt the default of 7 changed the drain peak by 0.1 mV and
+* saved 7% of the steps.
+set xtrtol=7
 run
 meas tran drain_peak_p max v(xlo.tank_p)
 meas tran drain_peak_n max v(xlo.tank_n)

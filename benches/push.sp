@@ -72,7 +72,7 @@ vcode2  code2 0 {c2*vdd}
 vcode1  code1 0 {c1*vdd}
 vcode0  code0 0 {c0*vdd}
 
-ikick   tank_p tank_n dc 0 trrandom(2 10p 0 2.7u 0)
+ikick   tank_p tank_n dc 0 trrandom(2 40p 0 1.12u 0)
 
 * ------------------------------------------------------------------------------
 * Regulator under the oscillating load

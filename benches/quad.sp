@@ -19,9 +19,11 @@ xren    en_src   count_en 0      rppd   w=1u l=3.8u
 * Tank-like source
 * ------------------------------------------------------------------------------
 
-* 0.8 V +- 0.4 V at 4.9 GHz behind 300 ohm, the single-ended RP/2 of the tank
-vsrc_p  src_p    0      sin(0.8 0.4 4.9g 0 0 0)
-vsrc_n  src_n    0      sin(0.8 0.4 4.9g 0 0 180)
+* 0.8 V +- 0.4 V behind 300 ohm, the single-ended RP/2 of the tank
+.param f_src = 4.9g
+
+vsrc_p  src_p    0      sin(0.8 0.4 {f_src} 0 0 0)
+vsrc_n  src_n    0      sin(0.8 0.4 {f_src} 0 0 180)
 xrsrc_p src_p    tank_p 0      rppd   w=4u l=4.3u
 xrsrc_n src_n    tank_n 0      rppd   w=4u l=4.3u
 
@@ -46,6 +48,16 @@ xcl_qp  lo_q_p   0      cap_cmim w=5.77u l=5.77u
 xcl_in  lo_i_n   0      cap_cmim w=5.77u l=5.77u
 xcl_qn  lo_q_n   0      cap_cmim w=5.77u l=5.77u
 xcl_d16 div16    0      cap_cmim w=2.58u l=2.58u
+
+* estimated wire, the same as in lerwick_lo
+cw_cp   clk_p    0      3f
+cw_cn   clk_n    0      3f
+cw_q0   q0       0      2f
+cw_q90  q90      0      2f
+cw_q180 q180     0      2f
+cw_q270 q270     0      2f
+cw_ce   count_en 0      5f
+cw_d16  div16    0      3f
 
 * ------------------------------------------------------------------------------
 * Initial state

@@ -92,7 +92,8 @@ xpa     nand   a      vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1
 xpb     nand   b      vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1
 
 * driver into 50 fF
-* 3/6 um gives about 20 ps edges on 50 fF at 1.08 V
+* at 3/6 um the edges take about 95 ps at tt, so the pulses are triangular
+* and peak near 0.97 V
 xdn     out    nand   vss    vss    sg13_lv_nmos w=3u   l=0.13u ng=2
 xdp     out    nand   vdd    vdd    sg13_lv_pmos w=6u   l=0.13u ng=2
 

@@ -55,8 +55,8 @@ capacitor is now 3 pF, which gives 8.5% overshoot. A 5 pF capacitor gave
 The first ``.noise`` run of the tank read the current through a 1 ohm
 resistor, whose own 4kT/R noise (1.7e-20 A^2/Hz) hid the tank's. The kick
 bench now shorts the tank through a 0 V source read by a noiseless
-transresistance and gives 1.44e-22 A^2/Hz at the start-up bias (tt), that
-is 2.7 uA rms for 10 ps steps.
+transresistance and gave 1.44e-22 A^2/Hz at the start-up bias of the bare
+pair (tt).
 
 2. Benches
 ==========
@@ -67,6 +67,47 @@ is 2.7 uA rms for 10 ps steps.
 In the lut bench, vectors made with ``let`` before an ``ac`` run were not
 found after it, because each analysis makes a new current plot. The C-V
 sweep now loops with ``foreach`` over shell variables.
+
+2.2 Push figure read the amplitude loop's transient
+---------------------------------------------------
+
+The first push run at tt gave 45 MHz. Each rail moved in 1 ns and the
+frequency was read 20 ns later, and the vbias capacitor, tied to vreg,
+carried every vreg step straight onto the pair's gates. The envelope jumped
+by 20% and had not settled when it was read, and the return of vreg at the
+vdd step briefly stopped the oscillation. The rails now ramp over 10 ns, vdd
+is raised on top of the raised vreg, and every window closes 80 ns after
+its ramp.
+
+2.3 Whole-circuit run near its time limit
+-----------------------------------------
+
+The lo run at tt took 54 minutes of its 60 (815 000 steps for 940 ns,
+against 470 000 at the 2 ps limit). The start-up noise source switched
+every 10 ps, and each switch is a breakpoint, and d_cosim made ngspice drop
+trtol to 1. Over the first 150 ns, 40 ps steps of the same density up to
+5 GHz and ``set xtrtol=7`` cut the steps by 32%, with the drain peak within
+1 mV. With the degenerated pair the kick bench gives 1.0e-22 A^2/Hz at tt,
+that is 1.12 uA rms for 40 ps steps.
+
+2.4 vtune steps upset the amplitude loop
+----------------------------------------
+
+vtune stepped from vsearch to 0.1 V in 2 ns, and the swing rose at once to
+0.56 V peak, so the drain reached 1.38 V before the loop could follow. The
+step from 0.1 to 1.0 V then nearly stopped the oscillation (0.06 V peak),
+because vbias was still low. A control loop never steps vtune, so the bench
+now ramps it over 20 ns and measures each end 15 ns after its ramp.
+
+2.5 No operating point at ss_cold
+---------------------------------
+
+The whole-circuit run at ss_cold found no operating point. Gmin and source
+stepping failed, the transient op failed with every node at NaN, and the
+run ended before its first step. The latch ring and the TSPC have dynamic
+or bistable nodes, which the quad bench had already met. The lo bench now
+sets those nodes to one valid state with .ic, and the operating point is
+found at ss_cold.
 
 3. Search logic
 ===============
@@ -95,3 +136,30 @@ acknowledge raises fail.
 An adc_bridge with a gap between its thresholds passes an edge through x,
 and 0 to x to 1 counts as two rising edges in Verilog. The wrapper maps x and
 z to 0 and the decks use equal thresholds.
+
+4. Buffers and divider
+======================
+
+4.1 The slow corners do not divide
+----------------------------------
+
+At ss_hot and ss_cold the buffers give clk_p only 0.01 to 0.76 V at 5.6 GHz
+on 1.08 V, and the latch ring divides wrongly (f_lo 0.89 GHz at ss_hot with
+4.9 GHz in). ss devices carry about 57% of the tt current, so every stage
+with a fan-out of two or more loses swing at that speed. The quad post
+script now fails a run whose division ratio is wrong, so the quad rows
+cannot pass on such a run. The buffers need a taper of about 1.5 a stage
+and a lighter clock load. Not fixed yet.
+
+4.2 Pulses short of the rails and large mismatch
+------------------------------------------------
+
+At tt the LO pulses peak at 0.90 to 1.04 V into 50 fF, below 90% of vdd,
+because latch nodes ramp over 80 ps and gate plus driver take about 95 ps.
+With 20 mismatch samples the phase error reaches 10.4 degrees at
+mean plus three sigma. The timing error roughly doubles at each stage, and
+a short PMOS keeps about 1.9% delay sigma at any width, because the kit
+draws its length mismatch once an instance. Retimed gating (each pulse
+gated by the clock half in which its 50% phase is steady) gave 0.1 degree
+at tt nominal, but 27.4% duty and 5.8 mW, and still failed at ss. Not
+fixed yet.

@@ -137,3 +137,39 @@ plan as written.
      - The amp bench drives the regulator and the amplitude loop from
        separate references and steps only the loop's.
      - ``amp.overshoot_pct`` at every corner
+
+3. Degenerated pair
+===================
+
+The amplitude loop could not hold the swing of the bare pair (design note
+1.1), so the core gained a 56 ohm rppd in each source and the pair grew to
+28 fingers. The change was worked through the cases below before it was
+taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - D1
+     - The degenerated Gm at the start-up point falls below the 2.5 times
+       the loss of the sizing rule.
+     - Holds as a fault. The lut bench gives 2.1 at tt and 1.9 at ss_hot.
+       More fingers or less degeneration restore the rule but move the
+       amplitude fold above the set point. The row stays open.
+     - ``lut.gm_ratio`` (pending), ``lo.startup_ns`` at every corner
+   * - D2
+     - The source drop takes headroom from the drain at the trough of the
+       swing.
+     - Does not hold. The sources sit at 0.12 V at the start-up current
+       (lut bench, tt) and at about 0.07 V at the oscillating mean current
+       of 2.6 mA, against a drain trough of about 0.34 V.
+     - ``lut.source_v``
+   * - D3
+     - The resistors add noise to the tank.
+     - Open until the phase-noise estimate exists, because the Leeson
+       estimate takes its excess-noise factor as given.
+     - ``model.pn_dbc`` (pending)

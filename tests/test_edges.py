@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -114,6 +115,58 @@ class QuadratureTest(unittest.TestCase):
 
 
 # ------------------------------------------------------------------------------
+# Swing and ratio
+# ------------------------------------------------------------------------------
+
+def weaken(time, wave, start, stop, scale):
+    """Scale the wave between two times, as a pulse that stops short of the rail."""
+    return [value * scale if start <= moment < stop else value
+            for moment, value in zip(time, wave)]
+
+
+class SwingTest(unittest.TestCase):
+
+    def test_full_pulses(self):
+        time, waves = four_phases()
+        peak, trough = edges.swing(time, waves, VDD / 2)
+        self.assertAlmostEqual(peak, VDD, delta=0.001)
+        self.assertAlmostEqual(trough, 0.0, delta=0.001)
+
+    def test_one_short_cycle_reads_its_peak(self):
+        time, waves = four_phases()
+        waves["lo_q_p"] = weaken(time, waves["lo_q_p"], 5 * PERIOD, 6 * PERIOD, 0.8)
+        peak, _ = edges.swing(time, waves, VDD / 2)
+        self.assertAlmostEqual(peak, 0.8 * VDD, delta=0.001)
+
+    def test_worst_phase_in_both_orders(self):
+        for first, last in ((0.85, 0.95), (0.95, 0.85)):
+            time, waves = four_phases()
+            waves["lo_i_p"] = weaken(time, waves["lo_i_p"], 0, 12 * PERIOD, first)
+            waves["lo_q_n"] = weaken(time, waves["lo_q_n"], 0, 12 * PERIOD, last)
+            peak, _ = edges.swing(time, waves, VDD / 2)
+            self.assertAlmostEqual(peak, 0.85 * VDD, delta=0.001)
+
+    def test_raised_trough_reads_its_level(self):
+        time, waves = four_phases()
+        waves["lo_i_n"] = [0.3 + 0.75 * value for value in waves["lo_i_n"]]
+        _, trough = edges.swing(time, waves, VDD / 2)
+        self.assertAlmostEqual(trough, 0.3, delta=0.001)
+
+    def test_flat_phase_fails(self):
+        time, waves = four_phases()
+        waves["lo_q_p"] = [VDD] * len(time)
+        with self.assertRaises(edges.WaveError):
+            edges.swing(time, waves, VDD / 2)
+
+    def test_ratio_error(self):
+        self.assertAlmostEqual(edges.ratio_error(2.45e9, 2.45e9), 0.0)
+        self.assertAlmostEqual(edges.ratio_error(1.225e9, 2.45e9), 0.5)
+        self.assertAlmostEqual(edges.ratio_error(4.9e9, 2.45e9), 1.0)
+        with self.assertRaises(edges.WaveError):
+            edges.ratio_error(2.45e9, 0.0)
+
+
+# ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 
@@ -145,36 +198,94 @@ class ReadTest(unittest.TestCase):
 # Post script
 # ------------------------------------------------------------------------------
 
+def divided(time, ratio):
+    return [pulse(moment / ratio, 0.0, 0.5) for moment in time]
+
+
 class PostScriptTest(unittest.TestCase):
 
-    def run_post(self, folder):
-        environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD=str(VDD))
-        return subprocess.run(
-            [sys.executable, os.path.join(ROOT, "benches", "post", "quad.py")],
-            env=environment, capture_output=True, text=True, check=False)
+    def run_post(self, time=None, waves=None, f_src="4.9g", deck=None, record=None):
+        with tempfile.TemporaryDirectory() as folder:
+            if waves is not None:
+                write_file(os.path.join(folder, "quad_phases.txt"), time, waves)
+            if record is not None:
+                shutil.copy(record, os.path.join(folder, "quad_phases.txt"))
+            if deck is None and f_src is not None:
+                deck = f"quad bench\n.param f_src = {f_src}\n.end\n"
+            if deck is not None:
+                with open(os.path.join(folder, "run.sp"), "w") as handle:
+                    handle.write(deck)
+            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD=str(VDD))
+            return subprocess.run(
+                [sys.executable, os.path.join(ROOT, "benches", "post", "quad.py")],
+                env=environment, capture_output=True, text=True, check=False)
 
     def test_figures_printed(self):
         time, waves = four_phases(shifts_deg=(0, 0, 0, 3), cycles=40)
-        waves["div16"] = [pulse(moment / 8, 0.0, 0.5) for moment in time]
-        with tempfile.TemporaryDirectory() as folder:
-            write_file(os.path.join(folder, "quad_phases.txt"), time, waves)
-            result = self.run_post(folder)
+        waves["div16"] = divided(time, 8)
+        result = self.run_post(time, waves)
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         self.assertAlmostEqual(float(figures["phase_error_deg"]), 3.0, delta=0.1)
         self.assertAlmostEqual(float(figures["f_lo_ghz"]), 2.45, delta=0.001)
-        self.assertAlmostEqual(float(figures["div16_mhz"]), 2450 / 8, delta=1.0)
+        self.assertAlmostEqual(float(figures["div16_mhz"]), 4900 / 16, delta=1.0)
+
+    def test_lo_not_half_of_source_fails(self):
+        time, waves = four_phases(cycles=40)
+        waves["div16"] = divided(time, 8)
+        result = self.run_post(time, waves, f_src="5.6g")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("f_lo", result.stderr)
+
+    def test_div16_not_a_sixteenth_fails(self):
+        time, waves = four_phases(cycles=40)
+        waves["div16"] = divided(time, 4)
+        result = self.run_post(time, waves)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("div16", result.stderr)
+
+    def test_short_pulse_reads_its_peak(self):
+        time, waves = four_phases(cycles=40)
+        waves["div16"] = divided(time, 8)
+        waves["lo_i_n"] = weaken(time, waves["lo_i_n"], 20 * PERIOD, 21 * PERIOD, 0.85)
+        result = self.run_post(time, waves)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["lo_peak_pct"]), 85.0, delta=1.0)
+        self.assertLess(float(figures["lo_trough_pct"]), 1.0)
 
     def test_missing_record_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            result = self.run_post(folder)
+        result = self.run_post()
         self.assertNotEqual(result.returncode, 0)
 
     def test_missing_div16_fails(self):
         time, waves = four_phases()
-        with tempfile.TemporaryDirectory() as folder:
-            write_file(os.path.join(folder, "quad_phases.txt"), time, waves)
-            result = self.run_post(folder)
+        result = self.run_post(time, waves)
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_missing_deck_fails(self):
+        time, waves = four_phases(cycles=40)
+        waves["div16"] = divided(time, 8)
+        result = self.run_post(time, waves, f_src=None)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("run.sp", result.stderr)
+
+    def test_deck_without_source_frequency_fails(self):
+        time, waves = four_phases(cycles=40)
+        waves["div16"] = divided(time, 8)
+        result = self.run_post(time, waves, deck="quad bench\n.end\n")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("f_src", result.stderr)
+
+    def test_garbled_source_frequency_fails(self):
+        time, waves = four_phases(cycles=40)
+        waves["div16"] = divided(time, 8)
+        result = self.run_post(time, waves, f_src="4.9x9g")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("f_src", result.stderr)
+
+    def test_garbled_record_fails(self):
+        result = self.run_post(record=os.path.join(CASES, "edges_garbled.txt"))
         self.assertNotEqual(result.returncode, 0)
 
 

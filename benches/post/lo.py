@@ -12,7 +12,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
 from lomeasure import edges, lo, tank  # noqa: E402
 
 PHASES = ("lo_i_p", "lo_q_p", "lo_i_n", "lo_q_n")
-SCHEDULE = ("t_en", "t_search_end", "t_high_end", "t_low_end", "vsearch")
+SCHEDULE = ("t_en", "t_search_end", "t_ramp", "t_high_end", "t_low_end",
+            "vsearch")
 SETTLE = 20e-9
 HOLD_SETTLE = 15e-9
 
@@ -55,6 +56,9 @@ def main():
     t_en = times["t_en"]
     t_search_end = times["t_search_end"]
     t_high_end = times["t_high_end"]
+    # each hold is measured once vtune has ramped and settled
+    high_start = t_search_end + times["t_ramp"] + HOLD_SETTLE
+    low_start = t_high_end + times["t_ramp"] + HOLD_SETTLE
     t_low_end = times["t_low_end"]
     figures = []
     errors = []
@@ -101,9 +105,9 @@ def main():
         try:
             f_search = lo.mean_frequency(time, differential, 0.0, *settle)
             f_high = lo.mean_frequency(time, differential, 0.0,
-                                       t_search_end + HOLD_SETTLE, t_high_end)
+                                       high_start, t_high_end)
             f_low = lo.mean_frequency(time, differential, 0.0,
-                                      t_high_end + HOLD_SETTLE, t_low_end)
+                                      low_start, t_low_end)
             figures.append(("f_search_ghz", f_search / 1e9))
             figures.append(("f_high_ghz", f_high / 1e9))
             figures.append(("f_low_ghz", f_low / 1e9))
@@ -113,11 +117,10 @@ def main():
             errors.append("tank frequency: %s" % error)
         try:
             low_end = [lo.mean_frequency(time, waves[name], vdd / 2,
-                                         t_high_end + HOLD_SETTLE, t_low_end)
+                                         low_start, t_low_end)
                        for name in PHASES]
             high_end = [lo.mean_frequency(time, waves[name], vdd / 2,
-                                          t_search_end + HOLD_SETTLE,
-                                          t_high_end)
+                                          high_start, t_high_end)
                         for name in PHASES]
             figures.append(("lo_low_ghz", max(low_end) / 1e9))
             figures.append(("lo_high_ghz", min(high_end) / 1e9))

@@ -3,11 +3,63 @@
 # ==============================================================================
 
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
-from tools.lomeasure import edges  # noqa: E402
+from tools.lomeasure import edges, tank  # noqa: E402
+
+RATIO_TOLERANCE = 0.01
+
+
+class PostError(Exception):
+    pass
+
+
+def source_frequency(deck):
+    try:
+        with open(deck) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise PostError(f"cannot read {deck}: {error}") from error
+    match = re.search(r"^\s*\.param\s+f_src\s*=\s*(\S+)", text, re.I | re.M)
+    if not match:
+        raise PostError(f"{deck} lacks .param f_src")
+    try:
+        return tank.spice_number(match.group(1))
+    except tank.NetlistError as error:
+        raise PostError(f"{deck}: f_src {error}") from error
+
+
+def measure(folder, vdd):
+    f_src = source_frequency(os.path.join(folder, "run.sp"))
+    level = vdd / 2
+    time, waves = edges.read_waves(os.path.join(folder, "quad_phases.txt"))
+    figures = edges.quadrature(time, waves, level)
+    if "div16" not in waves:
+        raise PostError("div16 missing")
+    try:
+        figures["div16_mhz"] = 1e-6 * edges.frequency(time, waves["div16"], level)
+    except edges.WaveError as error:
+        raise PostError(f"div16: {error}") from error
+
+    # division ratios
+    f_lo = 1e9 * figures["f_lo_ghz"]
+    if edges.ratio_error(f_lo, f_src / 2) > RATIO_TOLERANCE:
+        raise PostError(f"f_lo is {f_lo / 1e9:.4f} GHz, not half of {f_src / 1e9:.4f} GHz")
+    f_div16 = 1e6 * figures["div16_mhz"]
+    if edges.ratio_error(f_div16, f_src / 16) > RATIO_TOLERANCE:
+        raise PostError(f"div16 is {f_div16 / 1e6:.2f} MHz, not a sixteenth of "
+                        f"{f_src / 1e9:.4f} GHz")
+
+    # Worst swing over every cycle, as a share of vdd. The whole-circuit
+    # bench judges full swing (lo.lo_valid_ns), so a short pulse is printed
+    # here and leaves the phase and duty figures standing.
+    peak, trough = edges.swing(time, waves, level)
+    figures["lo_peak_pct"] = 100.0 * peak / vdd
+    figures["lo_trough_pct"] = 100.0 * trough / vdd
+    return figures
 
 
 def main():
@@ -18,13 +70,8 @@ def main():
         return 1
 
     try:
-        level = float(supply) / 2
-        time, waves = edges.read_waves(os.path.join(folder, "quad_phases.txt"))
-        figures = edges.quadrature(time, waves, level)
-        if "div16" not in waves:
-            raise edges.WaveError("div16 missing")
-        figures["div16_mhz"] = 1e-6 * edges.frequency(time, waves["div16"], level)
-    except (ValueError, edges.WaveError) as error:
+        figures = measure(folder, float(supply))
+    except (ValueError, PostError) as error:
         print(f"quad: {error}", file=sys.stderr)
         return 1
 

@@ -100,6 +100,44 @@ def duty(rises, falls):
     return sum(shares) / len(shares)
 
 
+def cycle_extremes(time, values, level):
+    """Lowest peak and highest trough over the whole cycles between rising crossings."""
+    rises = crossings(time, values, level, rising=True)
+    if len(rises) < 2:
+        raise WaveError("signal does not toggle")
+    peaks, troughs = [], []
+    index = 0
+    for start, end in zip(rises, rises[1:]):
+        while time[index] < start:
+            index += 1
+        cycle = []
+        while index < len(time) and time[index] <= end:
+            cycle.append(values[index])
+            index += 1
+        peaks.append(max(cycle))
+        troughs.append(min(cycle))
+    return min(peaks), max(troughs)
+
+
+def swing(time, waves, level):
+    """Worst peak and trough of the four phases, each over its own whole cycles."""
+    peaks, troughs = [], []
+    for name in PHASES:
+        if name not in waves:
+            raise WaveError(f"phase {name} missing")
+        peak, trough = cycle_extremes(time, waves[name], level)
+        peaks.append(peak)
+        troughs.append(trough)
+    return min(peaks), max(troughs)
+
+
+def ratio_error(measured, expected):
+    """Relative deviation of a measured frequency from the expected one."""
+    if expected <= 0:
+        raise WaveError(f"expected frequency {expected} is not positive")
+    return abs(measured / expected - 1.0)
+
+
 def quadrature(time, waves, level):
     """Phase error, duty range and frequency of the four phases in order."""
     rises, falls = [], []

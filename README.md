@@ -23,8 +23,8 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, with the reason 
 | Block | File | Contents |
 |---|---|---|
 | regulator | circuits/regulator.spice | PMOS pass device, 5-transistor OTA with NMOS input pair, soft start, enable |
-| amp_loop | circuits/amp_loop.spice | peak detector against a replica at vref/2, error amplifier on vbias |
-| vco_core | circuits/vco_core.spice | cross-coupled pair with MIM-coupled gates, AC-coupled varactor pair, 3-bit MIM bank, fixed MIM |
+| amp_loop | circuits/amp_loop.spice | peak detector biased at vref/2 against a replica at vref, error transconductor and 3 pF filter on vbias |
+| vco_core | circuits/vco_core.spice | cross-coupled pair with MIM-coupled gates and 56 ohm source resistors, AC-coupled varactor pair, 3-bit MIM bank, fixed MIM |
 | tank_inductor | circuits/tank_inductor.spice | lumped 2 nH, 3.08 ohm per half, Q = 10 at 4.90 GHz |
 | vco_buffer | circuits/vco_buffer.spice | coupling MIM, self-biased inverter, second inverter |
 | div2_quad | circuits/div2_quad.spice | static latch ring, 25% gating, four drivers |
