@@ -35,7 +35,9 @@ ikick   tank_p  tank_n  dc 0 trrandom(2 40p 0 1.12u 0)
 * ==============================================================================
 
 x_reg   vdd     0       en      ref_reg vreg    regulator
-x_amp   vdd     0       en      ref_amp vreg    tank_p  tank_n  vbias   amp_loop
+* Loop supply through its own meter
+vamp    vdd     vdd_amp 0
+x_amp   vdd_amp 0       en      ref_amp vreg    tank_p  tank_n  vbias   amp_loop
 x_ind   tank_p  tank_n  vreg    tank_inductor
 x_core  tank_p  tank_n  vbias   tune    code2   code1   code0   codeb2  codeb1
 +       codeb0  0       vco_core
@@ -46,16 +48,22 @@ xc_bn   tank_n  0       cap_cmim w=4.47u l=4.47u
 
 .control
 set num_threads=1
-save v(tank_p) v(tank_n) v(vreg) v(vbias) v(ref_amp) i(vdd)
+save v(tank_p) v(tank_n) v(vreg) v(vbias) v(ref_amp) i(vdd) i(vamp)
 tran 2p 500n 0 2p
 let vdiff = v(tank_p) - v(tank_n)
 wrdata tank.txt vdiff v(ref_amp)
-meas tran drain_peak_v max v(tank_p)
+meas tran drain_peak_p max v(tank_p)
+meas tran drain_peak_n max v(tank_n)
+let drain_peak_v = max(drain_peak_p, drain_peak_n)
+echo "drain_peak_v = $&drain_peak_v"
 meas tran vreg_settled avg v(vreg) from=250n to=300n
 meas tran vbias_settled avg v(vbias) from=250n to=300n
 meas tran idd avg i(vdd) from=250n to=300n
 let idd_ma = -1e3*idd
 echo "idd_ma = $&idd_ma"
+meas tran iamp avg i(vamp) from=250n to=300n
+let amp_ua = 1e6*iamp
+echo "amp_ua = $&amp_ua"
 wrdata rail.txt v(vreg) v(vbias)
 .endc
 .end

@@ -12,9 +12,9 @@
 
 .param t_en         = 5n
 .param t_search_end = 840n
-.param t_ramp       = 20n
-.param t_high_end   = 900n
-.param t_low_end    = 960n
+.param t_ramp       = 50n
+.param t_low_end    = 930n
+.param t_high_end   = 1020n
 
 * ------------------------------------------------------------------------------
 * Device under test
@@ -42,9 +42,11 @@ rrefclk ref_src ref_pin 50
 vvref vref_src 0 {vref}
 rvref vref_src vref_pin 1k
 * vtune ramps, because a control loop never steps it and the amplitude
-* loop needs tens of nanoseconds to follow
+* loop needs tens of nanoseconds to follow. The high-capacitance end comes
+* first, while vbias is still at its search value, because a fast move from
+* 0.1 V to 1.0 V left vbias low and stopped the oscillation.
 vvtune vtune_src 0 pwl(0 {vsearch} {t_search_end} {vsearch}
-+ {t_search_end+t_ramp} 0.1 {t_high_end} 0.1 {t_high_end+t_ramp} 1.0)
++ {t_search_end+t_ramp} 1.0 {t_low_end} 1.0 {t_low_end+t_ramp} 0.1)
 rvtune vtune_src vtune_pin 1k
 
 * Seeded noise current into the tank, sized from .noise of the tank. 40 ps
@@ -64,7 +66,7 @@ ikick xlo.tank_p xlo.tank_n dc 0 trrandom(2 40p 0 1.12u 0)
 * Run
 * ------------------------------------------------------------------------------
 
-.tran 10p 960n 0 2p
+.tran 10p 1020n 0 2p
 
 .control
 save xlo.tank_p xlo.tank_n lo_i_p lo_q_p lo_i_n lo_q_n done fail code2 code1 code0 i(vsupply) en_pin xlo.vreg xlo.vbias

@@ -24,9 +24,10 @@ xm_pd   pbias   pbias   vdd     vdd     sg13_lv_pmos w=4u   l=1u    ng=2
 * Reference divider
 * ------------------------------------------------------------------------------
 
-* vref/2 biases the detector gates. The replica sits at vref, so the loop
-* settles where the single-ended peak equals vref/2.
-xr_div1 vref    half    vss     rppd    w=0.5u l=190u
+* 75k, 25k and 100k give vref/2 for the detector gates and 0.625 vref
+* (0.5 V) for the vbias precharge
+xr_div1 vref    tap     vss     rppd    w=0.5u l=142u
+xr_div3 tap     half    vss     rppd    w=0.5u l=48u
 xr_div2 half    vss     vss     rppd    w=0.5u l=190u
 
 * ------------------------------------------------------------------------------
@@ -46,34 +47,50 @@ xm_dl   peak    nbias   vss     vss     sg13_lv_nmos w=1u   l=2u    ng=1
 * 200 fF droops 10 mV/ns at 2 uA, fast against the loop
 xc_hold peak    vss     cap_cmim w=11.5u l=11.5u
 
+* The replica gate gets the same 10 ns lag as the detector gates. Without it
+* a vref step reaches the replica first and briefly doubles the error.
+xr_rg   vref    rgate   vss     rppd    w=0.5u l=190u
+xc_rg   rgate   vss     cap_cmim w=8.2u l=8.2u
+
 * The detector conducts in short pulses at the peaks, so its Vgs there is
-* above the DC Vgs of equal devices. One device of half the detector's width
-* takes up part of that offset (0.45 V peak at tt, against 0.48 V with two).
-* A quarter width lowers the set point onto the fold of the pair.
-xm_r1   vdd     vref    replica vss     sg13_lv_nmos w=2u   l=0.13u ng=1
+* above the DC Vgs of equal devices. A replica of 0.4 times one detector's
+* width takes up part of that offset and sets about 0.45 V peak.
+xm_r1   vdd     rgate   replica vss     sg13_lv_nmos w=0.8u l=0.13u ng=1
 xm_rl   replica nbias   vss     vss     sg13_lv_nmos w=1u   l=2u    ng=1
 
 * ------------------------------------------------------------------------------
 * Error transconductor
 * ------------------------------------------------------------------------------
 
-* Below the set swing the replica side carries nothing, so vbias rests at vreg
-xm_tail ea_tail pbias   vdd     vdd     sg13_lv_pmos w=4u   l=1u    ng=2
-xm_ea   vss     peak    ea_tail vdd     sg13_lv_pmos w=8u   l=0.5u  ng=2
-xm_eb   pull    replica ea_tail vdd     sg13_lv_pmos w=8u   l=0.5u  ng=2
-xm_md   pull    pull    vss     vss     sg13_lv_nmos w=2u   l=1u    ng=1
-xm_mo   vbias   pull    vss     vss     sg13_lv_nmos w=2u   l=1u    ng=1
+* Split 2 uA tails with 50 kohm between the sources give about 24 uS, so
+* the crossover stays well below the 25 MHz pole of the pair's gate coupling
+xm_ta   tail_a  pbias   vdd     vdd     sg13_lv_pmos w=1u   l=1u    ng=1
+xm_tb   tail_b  pbias   vdd     vdd     sg13_lv_pmos w=1u   l=1u    ng=1
+xr_deg  tail_a  tail_b  vss     rppd    w=0.5u l=96u
+xm_ea   push_d  peak    tail_a  vdd     sg13_lv_pmos w=8u   l=0.5u  ng=2
+xm_eb   pull    replica tail_b  vdd     sg13_lv_pmos w=8u   l=0.5u  ng=2
+
+* Long mirrors keep the systematic offset to a few mV
+xm_md   pull    pull    vss     vss     sg13_lv_nmos w=2u   l=2u    ng=1
+xm_mo   vbias   pull    vss     vss     sg13_lv_nmos w=2u   l=2u    ng=1
+xm_nd   push_d  push_d  vss     vss     sg13_lv_nmos w=2u   l=2u    ng=1
+xm_no   push_m  push_d  vss     vss     sg13_lv_nmos w=2u   l=2u    ng=1
+
+* The push mirror must run from vdd. From vreg it has only 0.1 V left at
+* ss_cold, and its drain junction clamps the precharge while vreg is low.
+xm_pmd  push_m  push_m  vdd     vdd     sg13_lv_pmos w=4u   l=2u    ng=2
+xm_pmo  vbias   push_m  vdd     vdd     sg13_lv_pmos w=4u   l=2u    ng=2
 
 * ------------------------------------------------------------------------------
 * Bias filter
 * ------------------------------------------------------------------------------
 
-* 50 kohm turns the 8 uA tail into 0.4 V of range below vreg. The capacitor
-* goes to vreg, so vbias follows the rail ramp at start-up.
-* 3 pF puts the loop crossover near 10 MHz, below the pole of the pair's
-* gate coupling at about 25 MHz. With 1 pF the envelope overshot a vref
-* step by 43%.
-xr_vb   vreg    vbias   vss     rppd    w=0.5u l=96u
-xc_vb   vreg    vbias   cap_cmim w=44.7u l=44.7u
+* vbias is precharged to the divider tap while en is low, so the loop starts
+* below its settled value (0.56 to 0.70 V over the corners) and never has
+* to slew down through the fold. The capacitor goes to vss, because tied to
+* vreg it drags vbias up with the rail ramp and winds the swing up to
+* 0.58 V at ff_cold. 2 pF puts the crossover near 4 MHz.
+xm_pre  vbias   enb     tap     vss     sg13_lv_nmos w=0.5u l=0.13u ng=1
+xc_vb   vbias   vss     cap_cmim w=36.5u l=36.5u
 
 .ends amp_loop

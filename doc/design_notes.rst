@@ -49,7 +49,26 @@ of the pair's gate coupling (15 kohm with about 400 fF, 26 MHz). The vbias
 capacitor is now 3 pF, which gives 8.5% overshoot. A 5 pF capacitor gave
 6.8% but had not settled from start-up by the time of the step.
 
-1.4 Noise current read through a sense resistor
+1.4 Type-0 amplitude loop drifted with the corner
+-------------------------------------------------
+
+The first loop pulled vbias down through 50 kohm from vreg. Its low DC gain
+left 12 to 67 mV of error, so the settled swing ran from 0.41 V at ss_hot to
+0.50 V at ff_cold, and a vref step still overshot by 14 to 35% (amp bench,
+scratch runs at the four corners). The loop is now an integrator. A
+push-pull transconductor, with split 2 uA tails and 50 kohm between the
+sources, drives 2 pF to vss. The push mirror runs from vdd, because from
+vreg it had 0.1 V left at ss_cold and its drain junction clamped vbias. The
+capacitor goes to vss, because tied to vreg it dragged vbias up with the
+rail ramp and the swing reached 0.58 V at ff_cold. While en is low, vbias is
+precharged to 0.5 V from a tap of the vref divider, so the loop always
+starts below its settled value (0.56 to 0.70 V) and never slews down
+through the fold. A precharge of 0.56 V let the loop wind up during the
+ramp (drain 1.38 V at ff_cold), and 0.4 V started ss_cold only after
+279 ns. In the scratch runs the overshoot is 1.5 to 11.6% and the drain
+peak 1.255 to 1.313 V over the corners.
+
+1.5 Noise current read through a sense resistor
 -----------------------------------------------
 
 The first ``.noise`` run of the tank read the current through a 1 ohm

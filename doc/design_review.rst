@@ -138,13 +138,13 @@ plan as written.
        separate references and steps only the loop's.
      - ``amp.overshoot_pct`` at every corner
 
-3. Degenerated pair
-===================
+3. Degenerated pair and integrating loop
+========================================
 
 The amplitude loop could not hold the swing of the bare pair (design note
 1.1), so the core gained a 56 ohm rppd in each source and the pair grew to
-28 fingers. The change was worked through the cases below before it was
-taken.
+28 fingers, and the loop became an integrator with a precharged vbias
+(design note 1.4). Both changes were worked through the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +173,13 @@ taken.
      - Open until the phase-noise estimate exists, because the Leeson
        estimate takes its excess-noise factor as given.
      - ``model.pn_dbc`` (pending)
+   * - D4
+     - An integrating amplitude loop starts vbias from a precharge of 0.5 V,
+       not from vreg, so the pair no longer starts at the gm/ID design
+       point with its gates at 0.8 V.
+     - Holds as a change of the plan. The precharge keeps the loop from
+       slewing vbias down through the amplitude fold, which the type-0 loop
+       did. The start-up margin now comes from the loop winding vbias up,
+       and the sizing figure at 0.8 V stays the plan's definition.
+     - ``lo.startup_ns`` and ``lo.drain_peak_v`` at every corner,
+       ``amp.overshoot_pct``

@@ -98,6 +98,14 @@ class ValidTest(unittest.TestCase):
                 for t, v in zip(time, wave)]
         self.assertGreater(lo.valid_from(time, wave, vdd), 20e-9)
 
+    def test_short_last_cycle_is_never_valid(self):
+        vdd = 1.2
+        time = grid(40e-9, 5e-12)
+        wave = self.square(time, 0.4e-9, 0.0, vdd)
+        wave = [0.8 * v if t > 39e-9 else v for t, v in zip(time, wave)]
+        with self.assertRaises(lo.NeverValid):
+            lo.valid_from(time, wave, vdd)
+
     def test_flat_phase_fails(self):
         time = grid(10e-9)
         with self.assertRaises(lo.MeasureError):
@@ -154,16 +162,17 @@ class PostScriptTest(unittest.TestCase):
             result = self.run_post(folder)
             self.assertNotEqual(result.returncode, 0)
 
-    def test_known_record(self):
+    def known_record(self, low_first):
         # tank at 4.9 GHz, 5.05 GHz at vtune 0.1 and 4.75 GHz at 1.0,
         # done at 805 ns, 2 mA from 1.2 V, swing 0.4 V reached at 105 ns
         vdd = 1.2
         time = grid(940e-9, 20e-12)
+        first, second = (4.75e9, 5.05e9) if low_first else (5.05e9, 4.75e9)
 
         def tank_frequency(t):
             if t < 862e-9:
                 return 4.90e9
-            return 5.05e9 if t < 902e-9 else 4.75e9
+            return first if t < 902e-9 else second
 
         phase, last = 0.0, 0.0
         rows = []
@@ -179,7 +188,12 @@ class PostScriptTest(unittest.TestCase):
             rows.append([t, 0.8 + vd, 0.8 - vd] + phases
                         + [done, 0.0, vdd, 0.0, 0.0, 2e-3])
         with tempfile.TemporaryDirectory() as folder:
-            shutil.copy(os.path.join(CASES, "run.sp"), folder)
+            deck = open(os.path.join(CASES, "run.sp")).read()
+            if low_first:
+                deck = deck.replace("t_high_end   = 900n", "t_high_end   = 940n")
+                deck = deck.replace("t_low_end    = 940n", "t_low_end    = 900n")
+            with open(os.path.join(folder, "run.sp"), "w") as handle:
+                handle.write(deck)
             with open(os.path.join(folder, "lo_wave.txt"), "w") as handle:
                 handle.write("time tank_p tank_n lo_i_p lo_q_p lo_i_n lo_q_n "
                              "done fail code2 code1 code0 isupply\n")
@@ -200,6 +214,12 @@ class PostScriptTest(unittest.TestCase):
         self.assertAlmostEqual(figures["swing_v"], 0.4, delta=0.01)
         self.assertAlmostEqual(figures["startup_ns"], 100.0, delta=1.5)
         self.assertLess(figures["lo_valid_ns"], 20)
+
+    def test_known_record_high_end_first(self):
+        self.known_record(low_first=False)
+
+    def test_known_record_low_end_first(self):
+        self.known_record(low_first=True)
 
     def test_missing_schedule_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -56,10 +56,16 @@ def main():
     t_en = times["t_en"]
     t_search_end = times["t_search_end"]
     t_high_end = times["t_high_end"]
-    # each hold is measured once vtune has ramped and settled
-    high_start = t_search_end + times["t_ramp"] + HOLD_SETTLE
-    low_start = t_high_end + times["t_ramp"] + HOLD_SETTLE
     t_low_end = times["t_low_end"]
+    # Each hold is measured once vtune has ramped and settled. Either end of
+    # the control range may come first.
+    first_end = min(t_high_end, t_low_end)
+    high_start = (t_search_end if t_high_end == first_end else t_low_end) \
+        + times["t_ramp"] + HOLD_SETTLE
+    low_start = (t_search_end if t_low_end == first_end else t_high_end) \
+        + times["t_ramp"] + HOLD_SETTLE
+    if t_high_end == t_low_end:
+        fail("the two holds of the control range end together")
     figures = []
     errors = []
 
@@ -130,8 +136,17 @@ def main():
             errors.append("LO frequency: %s" % error)
 
     # LO valid from enable
+    # A phase that toggles but never reaches full swing for good is printed
+    # as valid only at the end of the record, which fails the row.
     try:
-        starts = [lo.valid_from(time, waves[name], vdd) for name in PHASES]
+        starts = []
+        for name in PHASES:
+            try:
+                starts.append(lo.valid_from(time, waves[name], vdd))
+            except lo.NeverValid as error:
+                print("lo post: %s: %s, so lo_valid_ns is the record's end"
+                      % (name, error), file=sys.stderr)
+                starts.append(time[-1])
         figures.append(("lo_valid_ns", (max(starts) - t_en) * 1e9))
     except lo.MeasureError as error:
         errors.append("LO valid: %s" % error)

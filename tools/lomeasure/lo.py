@@ -85,6 +85,10 @@ def startup_time(time, differential, enable, settle_start, settle_stop):
 # LO phases
 # ------------------------------------------------------------------------------
 
+class NeverValid(MeasureError):
+    """The phase toggles, but its last cycle still misses 10% or 90%."""
+
+
 def valid_from(time, values, vdd):
     """Start of the first cycle from which every cycle reaches 10% and 90%."""
     edges = crossings(time, values, vdd / 2)
@@ -107,7 +111,7 @@ def valid_from(time, values, vdd):
         else:
             good_from = None
     if good_from is None:
-        raise MeasureError("last cycle does not swing rail to rail")
+        raise NeverValid("last cycle does not swing rail to rail")
     return good_from
 
 

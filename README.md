@@ -48,7 +48,39 @@ The ports of `lerwick_lo` are listed below.
 
 ## 3. Results
 
-RESULTS
+The table below gives each locked figure of the specification as measured here. Every figure is from the schematic (no layout is drawn yet), from `signoff sim signoff/lerwick_lo.toml BENCH --corner ...` runs of 2026-12-25 on this design, with the bench named in the first column. The drain peaks at ss_hot and ss_cold are printed by the deck before the post script voids the run. "void" means that the run gave no figure because the search failed or the divider did not divide, which is written down in `signoff/pending`. Quad figures are mean plus or minus three sigma over 20 fixed-seed mismatch samples.
+
+| Figure (bench) | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| band margin, MHz (lo) | >= 0 | 67.3 | void | void | 51.5 |
+| f_low after the search, GHz (lo) | <= 4.80 | 4.665 | void | void | 4.697 |
+| f_high after the search, GHz (lo) | >= 5.00 | 5.337 | void | void | 5.382 |
+| tuning up from vsearch, MHz (lo) | >= 200 | 432 | void | void | 451 |
+| tuning down from vsearch, MHz (lo) | >= 240 | 240.2 | void | void | 233.7 |
+| start-up to 90% amplitude, ns (lo) | <= 300 | 55.2 | void | void | 43.6 |
+| LO valid from enable, ns (lo) | <= 300 | 1015 (never full swing) | void | void | 30.3 |
+| drain peak, V (lo) | <= 1.32 | 1.387 | 1.344 | 1.358 | 1.407 |
+| power after the search, mW (lo) | <= 10 | 6.49 | | | |
+| chosen code, done, fail (lo) | | 3, 1, 0 | 4, 0, 1 | 4, 0, 1 | 4, 1, 0 |
+| lo run time, minutes on one thread (lo) | 60 | 35 | 34 | 33 | 38 |
+| phase error, degrees (quad) | <= 3 | 10.4 | void | void | 6.5 |
+| duty low, % (quad) | >= 23 | 20.3 | void | void | 25.6 |
+| duty high, % (quad) | <= 27 | 29.9 | void | void | 29.3 |
+| LO pushing, kHz (push) | <= 300 | 11900 | 9660 | not recorded | not recorded |
+| regulator phase margin, degrees (reg) | >= 50 | 71.2 | 72.8 | 73.0 | 70.0 |
+| amplitude-loop overshoot, % (amp) | <= 20 | 1.4 | 2.5 | 1.3 | 9.5 |
+| Gm / (2/RP + go) at start-up (lut) | >= 2.5 | 2.14 | 1.88 | 1.95 | 2.42 |
+| capacitance left, fF (lut) | >= 0 | 772 | 779 | 777 | 763 |
+
+The push runs at ss_cold and ff_cold were stopped before they ended, to free the machine for the CI run, so their figures are not recorded here. The drain peak comes from the vtune ramp of the bench, faster than the amplitude loop, and the swing settles at 0.44 V peak at tt (drain 1.28 V). The whole-circuit run at tt is plotted below: the rail ramps in about 100 ns, the tank settles, the three search steps set code 100, 010 and 011, done rises at 778 ns after enable, and vtune then moves to each end of its range.
+
+![Whole-circuit start-up at tt](doc/lo_startup.png)
+
+![LO phases at tt after the search](doc/lo_phases.png)
+
+![gm/ID and go/ID of one pair finger at tt](doc/lut_gmid.png)
+
+The plots are written by `tools/plots.py` from the lo and lut run folders. The sizing arithmetic is in `doc/sizing.rst`, the design review in `doc/design_review.rst` and the design failures met in `doc/design_notes.rst`.
 
 ## 4. Use
 
