@@ -128,6 +128,15 @@ or bistable nodes, which the quad bench had already met. The lo bench now
 sets those nodes to one valid state with .ic, and the operating point is
 found at ss_cold.
 
+2.6 Push run out of memory
+--------------------------
+
+In the clean-clone CI run the push run at ss_hot reached the 6 GB data
+limit of ngspice and was killed for memory, because the three codes keep
+their transient, linearized and AC plots in memory to the end. The row was
+already open. The deck must destroy each code's plots once its figures
+are written. Not fixed yet.
+
 3. Search logic
 ===============
 

@@ -129,7 +129,8 @@ plan as written.
        200 MHz up and 240 MHz down at every corner, so either neighbour of
        a code is covered.
      - own rows ``tune_up`` and ``tune_down`` (``lo.tune_up_mhz``,
-       ``lo.tune_down_mhz``)
+       ``lo.tune_down_mhz``). The lo run at ff_cold tunes only 233.7 MHz
+       down, so the row is open in ``signoff/pending``.
    * - S2
      - A vref step moves vreg too, and the swing of a voltage-biased VCO
        follows vreg on its own, so a poorly damped amplitude loop shows

@@ -66,13 +66,13 @@ The table below gives each locked figure of the specification as measured here. 
 | phase error, degrees (quad) | <= 3 | 10.4 | void | void | 6.5 |
 | duty low, % (quad) | >= 23 | 20.3 | void | void | 25.6 |
 | duty high, % (quad) | <= 27 | 29.9 | void | void | 29.3 |
-| LO pushing, kHz (push) | <= 300 | 11900 | 9660 | not recorded | not recorded |
+| LO pushing, kHz (push) | <= 300 | 11900 | 9660 | 6365 | 7116 |
 | regulator phase margin, degrees (reg) | >= 50 | 71.2 | 72.8 | 73.0 | 70.0 |
 | amplitude-loop overshoot, % (amp) | <= 20 | 1.4 | 2.5 | 1.3 | 9.5 |
 | Gm / (2/RP + go) at start-up (lut) | >= 2.5 | 2.14 | 1.88 | 1.95 | 2.42 |
 | capacitance left, fF (lut) | >= 0 | 772 | 779 | 777 | 763 |
 
-The push runs at ss_cold and ff_cold were stopped before they ended, to free the machine for the CI run, so their figures are not recorded here. The drain peak comes from the vtune ramp of the bench, faster than the amplitude loop, and the swing settles at 0.44 V peak at tt (drain 1.28 V). The whole-circuit run at tt is plotted below: the rail ramps in about 100 ns, the tank settles, the three search steps set code 100, 010 and 011, done rises at 778 ns after enable, and vtune then moves to each end of its range.
+The push figures at ss_cold and ff_cold come from the clean-clone CI run of the same commit, in which the push run at ss_hot was stopped by the kernel for memory (design note 2.6). The drain peak comes from the vtune ramp of the bench, faster than the amplitude loop, and the swing settles at 0.44 V peak at tt (drain 1.28 V). The whole-circuit run at tt is plotted below: the rail ramps in about 100 ns, the tank settles, the three search steps set code 100, 010 and 011, done rises at 778 ns after enable, and vtune then moves to each end of its range.
 
 ![Whole-circuit start-up at tt](doc/lo_startup.png)
 
