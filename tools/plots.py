@@ -28,8 +28,7 @@ def stamp(axes, text):
 # Whole-circuit start-up
 # ------------------------------------------------------------------------------
 
-def lo_startup(folder, label, out):
-    time, waves = edges.read_waves(os.path.join(folder, "lo_wave.txt"))
+def lo_startup(time, waves, label, out):
     ns = [t * 1e9 for t in time]
     code = [4 * c2 / 1.2 + 2 * c1 / 1.2 + c0 / 1.2
             for c2, c1, c0 in zip(waves["code2"], waves["code1"], waves["code0"])]
@@ -56,8 +55,7 @@ def lo_startup(folder, label, out):
     plt.close(figure)
 
 
-def lo_phases(folder, label, out, start_ns):
-    time, waves = edges.read_waves(os.path.join(folder, "lo_wave.txt"))
+def lo_phases(time, waves, label, out, start_ns):
     chosen = [k for k, t in enumerate(time) if start_ns * 1e-9 <= t <= (start_ns + 1.6) * 1e-9]
     if len(chosen) < 10:
         raise SystemExit("plots: the record has no samples after %g ns" % start_ns)
@@ -107,8 +105,9 @@ def main():
     parser.add_argument("--phases-at", type=float, default=930.0, help="ns")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
-    lo_startup(args.lo, args.lo_label, os.path.join(args.out, "lo_startup.png"))
-    lo_phases(args.lo, args.lo_label, os.path.join(args.out, "lo_phases.png"), args.phases_at)
+    time, waves = edges.read_waves(os.path.join(args.lo, "lo_wave.txt"))
+    lo_startup(time, waves, args.lo_label, os.path.join(args.out, "lo_startup.png"))
+    lo_phases(time, waves, args.lo_label, os.path.join(args.out, "lo_phases.png"), args.phases_at)
     lut_curves(args.lut, args.lut_label, os.path.join(args.out, "lut_gmid.png"))
     return 0
 
