@@ -137,6 +137,17 @@ their transient, linearized and AC plots in memory to the end. The row was
 already open. The deck must destroy each code's plots once its figures
 are written. Not fixed yet.
 
+2.7 Short LO pulses voided the whole run
+----------------------------------------
+
+At tt the LO pulses stay below 90% of vdd at the high end of the control
+range, which closes the record, so the lo post script found no valid cycle
+and exited with an error. Every lo figure at tt, function_typ among them,
+was then lost. A phase that toggles but never reaches full swing for good
+now reads as valid only at the end of the record, which fails the
+lo_startup row and leaves the other figures standing. A phase that does not
+toggle at all still fails the run.
+
 3. Search logic
 ===============
 
