@@ -22,7 +22,8 @@ module lo_search (
     localparam [3:0] WAIT_LAST   = 4'd11;    // 12 cycles of oscillator build-up
     localparam [2:0] PASS_PHASE  = 3'd5;     // settle, four counting, pass
     localparam [5:0] KEEP_COUNT  = 6'd31;    // 4.96 GHz in a 100 ns window
-    localparam [5:0] ALIVE_COUNT = 6'd16;    // 2.56 GHz, far below every code
+    localparam [5:0] LEAST_COUNT = 6'd26;    // 4.16 GHz, below every code at every corner
+    localparam [5:0] MOST_COUNT  = 6'd37;    // 5.92 GHz, above every code at every corner
 
     // ------------------------------------------------------------------------
     // Reference domain
@@ -112,8 +113,9 @@ module lo_search (
     wire       closing = window_sync[1] && !window_sync[0];
     wire [5:0] count_next = (count == 6'h3f) ? count : count + 6'd1;
 
-    // Every window that reaches ALIVE_COUNT toggles ack. A div16 that stops
-    // leaves ack stale, and the reference side then fails the step.
+    // Only a window whose count some code can give toggles ack. A div16 that
+    // stops, or a divider that drops or adds edges, leaves ack stale, and the
+    // reference side then fails the step.
     always @(posedge div16 or negedge en) begin
         if (!en) begin
             window_sync <= 2'b00;
@@ -125,7 +127,7 @@ module lo_search (
             count       <= window_sync[1] ? count_next : 6'd0;
             if (closing) begin
                 keep <= (count_next >= KEEP_COUNT);
-                if (count_next >= ALIVE_COUNT) ack <= ~ack;
+                if (count_next >= LEAST_COUNT && count_next <= MOST_COUNT) ack <= ~ack;
             end
         end
     end

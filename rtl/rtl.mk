@@ -46,7 +46,9 @@ test-cosim: $(RTL_COSIM)
 	status=$$?; cat $(RTL_BUILD)/cosim_smoke.log; \
 	test $$status -eq 0 && ! grep -q -i error $(RTL_BUILD)/cosim_smoke.log && \
 	grep -q '^done = 1$$' $(RTL_BUILD)/cosim_smoke.log && \
-	grep -q '^fail = 0$$' $(RTL_BUILD)/cosim_smoke.log
+	grep -q '^fail = 0$$' $(RTL_BUILD)/cosim_smoke.log && \
+	grep -q '^code = 6$$' $(RTL_BUILD)/cosim_smoke.log && \
+	grep -q '^reset_code = 4$$' $(RTL_BUILD)/cosim_smoke.log
 
 # ------------------------------------------------------------------------------
 # Synthesis check

@@ -172,13 +172,16 @@ module tb_lo_search;
         edge_time = first_edge + (index - 1) * REF_PERIOD;
     endfunction
 
-    // en rises at an offset after a rising reference edge
+    // en rises at an offset after a rising reference edge. A negative offset
+    // raises en at once, wherever the reference clock stands.
     task automatic start_run(input real offset);
         en = 1'b0;
-        @(posedge ref_clk);
-        #(offset);
+        if (offset >= 0.0) begin
+            @(posedge ref_clk);
+            #(offset);
+        end
         t_en       = $realtime;
-        first_edge = t_en - offset + REF_PERIOD;
+        first_edge = REF_PERIOD / 2.0 + REF_PERIOD * $floor((t_en - REF_PERIOD / 2.0) / REF_PERIOD + 1.0);
         for (int k = 0; k < 3; k++) begin
             window_open[k]  = edge_time(FIRST_WINDOW_EDGE + STEP_EDGES * k);
             window_close[k] = window_open[k] + WINDOW;
@@ -293,9 +296,11 @@ module tb_lo_search;
     // Search that must fail
     // ------------------------------------------------------------------------
 
-    // stop_step < 0 keeps the VCO in mode through the whole run
+    // stop_step < 0 keeps the VCO in mode through the whole run, otherwise
+    // div16 sticks at stop_mode shortly before window stop_step opens
     task automatic run_dead(input string name, input integer mode, input real f0,
-                            input integer stop_step, input integer fail_edge);
+                            input integer stop_step, input integer stop_mode,
+                            input integer fail_edge);
         vco_mode = VCO_STUCK_LOW;
         #1;
         check_reset(name);
@@ -309,7 +314,7 @@ module tb_lo_search;
 
         if (stop_step >= 0) begin
             wait_until(window_open[stop_step] - 10.0);
-            vco_mode = VCO_STUCK_LOW;
+            vco_mode = stop_mode;
         end
 
         wait_until(edge_time(DONE_EDGE + 8));
@@ -359,15 +364,21 @@ module tb_lo_search;
         // 30.0 counts: every window counts 30
         run_search("edge 30.0 counts", VCO_ANCHORED, 4.800, 0.0, 0.50, 7.3, 3'b000, 30, 30, 30);
 
-        // Slow VCO that still counts 17, so the search finishes at code 000
-        run_search("slow 2.72 GHz", VCO_ANCHORED, 2.72, 0.0, 0.25, 7.3, 3'b000, 17, 17, 17);
+        // Ends of the counts that some code can give, 26 to 37. Each phase
+        // keeps every window on the stated count.
+        run_search("least count 26", VCO_ANCHORED, 4.176, 0.0, 0.50, 7.3, 3'b000, 26, 26, 26);
+        run_search("most count 37", VCO_ANCHORED, 5.936, 0.0, 0.50, 7.3, 3'b111, 37, 37, 37);
 
-        // Dead or stuck VCO
-        run_dead("stuck div16 low", VCO_STUCK_LOW, 5.0, -1, DONE_EDGE - 12);
-        run_dead("stuck div16 high", VCO_STUCK_HIGH, 5.0, -1, DONE_EDGE - 12);
-        run_dead("slow 2.40 GHz", VCO_ANCHORED, 2.40, -1, DONE_EDGE - 12);
-        run_dead("VCO stops before window 1", VCO_ANCHORED, 5.0, 1, DONE_EDGE - 6);
-        run_dead("VCO stops before window 2", VCO_ANCHORED, 5.0, 2, DONE_EDGE);
+        // Dead or stuck VCO, and a chain that drops or adds edges
+        run_dead("stuck div16 low", VCO_STUCK_LOW, 5.0, -1, 0, DONE_EDGE - 12);
+        run_dead("stuck div16 high", VCO_STUCK_HIGH, 5.0, -1, 0, DONE_EDGE - 12);
+        run_dead("count 25", VCO_ANCHORED, 4.016, -1, 0, DONE_EDGE - 12);
+        run_dead("count 38", VCO_ANCHORED, 6.096, -1, 0, DONE_EDGE - 12);
+        run_dead("half rate 2.45 GHz", VCO_ANCHORED, 2.45, -1, 0, DONE_EDGE - 12);
+        run_dead("VCO stops low before window 1", VCO_ANCHORED, 5.0, 1, VCO_STUCK_LOW, DONE_EDGE - 6);
+        run_dead("VCO stops low before window 2", VCO_ANCHORED, 5.0, 2, VCO_STUCK_LOW, DONE_EDGE);
+        run_dead("div16 sticks high before window 1", VCO_ANCHORED, 5.0, 1, VCO_STUCK_HIGH, DONE_EDGE - 6);
+        run_dead("div16 sticks high before window 2", VCO_ANCHORED, 5.0, 2, VCO_STUCK_HIGH, DONE_EDGE);
 
         // en dropping mid-search, then a full search
         vco_mode = VCO_STUCK_LOW;
@@ -389,6 +400,21 @@ module tb_lo_search;
               dut.count == 0 && dut.window_sync == 0 && dut.window == 0 && dut.searching == 0,
               $sformatf("count=%0d window_sync=%b", dut.count, dut.window_sync));
         run_search("restart after en drop", VCO_TUNED, 5.30, 0.075, 0.0, 13.0, 3'b110, -1, -1, -1);
+
+        // en dropped mid-search and raised again 11 ns later, inside one
+        // reference period, must start a whole search from reset
+        vco_mode = VCO_STUCK_LOW;
+        #1;
+        vco_f0 = 5.3;
+        vco_step = 0.075;
+        start_run(7.3);
+        last_rise = $realtime;
+        vco_mode  = VCO_TUNED;
+        wait_until(window_open[2] + 20.0);
+        en = 1'b0;
+        #10;
+        run_search("en raised within one reference period", VCO_TUNED, 5.30, 0.075, 0.0, -1.0,
+                   3'b110, -1, -1, -1);
 
         // Summary
         $display("checks = %0d", checks);
