@@ -10,11 +10,19 @@
 * Schedule
 * ------------------------------------------------------------------------------
 
-.param t_en         = 5n
+* vtune moves at 5 V/us (125 mV a reference period), no faster than a tuning
+* loop moves it. Each end of the control range is read after t_settle, five
+* time constants of the slowest bias node.
+.param t_power      = 5n
+.param t_en         = 10n
 .param t_search_end = 840n
-.param t_ramp       = 50n
-.param t_low_end    = 930n
-.param t_high_end   = 1020n
+.param vtune_slew   = 5e6
+.param t_settle     = 60n
+.param t_window     = 20n
+.param t_high_start = {t_search_end + (vsearch - 0.1)/vtune_slew + t_settle}
+.param t_high_end   = {t_high_start + t_window}
+.param t_low_start  = {t_high_end + 0.9/vtune_slew + t_settle}
+.param t_low_end    = {t_low_start + t_window}
 
 * ------------------------------------------------------------------------------
 * Device under test
@@ -24,29 +32,27 @@ xlo vdd_pin 0 en_pin ref_pin vref_pin vtune_pin lo_i_p lo_q_p lo_i_n lo_q_n
 +   code2 code1 code0 done fail lerwick_lo
 
 * 50 fF mixer switch gate on each phase
-xc_ip lo_i_p 0 cap_cmim w=5.7u l=5.7u
-xc_qp lo_q_p 0 cap_cmim w=5.7u l=5.7u
-xc_in lo_i_n 0 cap_cmim w=5.7u l=5.7u
-xc_qn lo_q_n 0 cap_cmim w=5.7u l=5.7u
+xc_ip lo_i_p 0 cap_cmim w=5.77u l=5.77u
+xc_qp lo_q_p 0 cap_cmim w=5.77u l=5.77u
+xc_in lo_i_n 0 cap_cmim w=5.77u l=5.77u
+xc_qn lo_q_n 0 cap_cmim w=5.77u l=5.77u
 
 * ------------------------------------------------------------------------------
 * Bench sources
 * ------------------------------------------------------------------------------
 
-vsupply vdd_src 0 {vdd}
+* The supply ramps from zero before en, so every latch and TSPC node takes
+* its state from the power-up and no bistable node sets the operating point
+vsupply vdd_src 0 pwl(0 0 {t_power} {vdd})
 rsupply vdd_src vdd_pin 0.2
-venable en_src 0 pulse(0 {vdd} {t_en} 200p 200p 1 2)
+venable en_src 0 pwl(0 0 {t_en} 0 {t_en+200p} {vdd})
 renable en_src en_pin 50
 vrefclk ref_src 0 pulse(0 {vdd} 7.3n 200p 200p 12.3n 25n)
 rrefclk ref_src ref_pin 50
-vvref vref_src 0 {vref}
+vvref vref_src 0 pwl(0 0 {t_power} {vref})
 rvref vref_src vref_pin 1k
-* vtune ramps, because a control loop never steps it and the amplitude
-* loop needs tens of nanoseconds to follow. The high-capacitance end comes
-* first, while vbias is still at its search value, because a fast move from
-* 0.1 V to 1.0 V left vbias low and stopped the oscillation.
 vvtune vtune_src 0 pwl(0 {vsearch} {t_search_end} {vsearch}
-+ {t_search_end+t_ramp} 1.0 {t_low_end} 1.0 {t_low_end+t_ramp} 0.1)
++ {t_high_start-t_settle} 0.1 {t_high_end} 0.1 {t_low_start-t_settle} 1.0)
 rvtune vtune_src vtune_pin 1k
 
 * Seeded noise current into the tank, sized from .noise of the tank. 40 ps
@@ -54,19 +60,12 @@ rvtune vtune_src vtune_pin 1k
 * breakpoints than 10 ps steps.
 ikick xlo.tank_p xlo.tank_n dc 0 trrandom(2 40p 0 1.12u 0)
 
-* At ss_cold the operating point of the latch ring and the TSPC was not
-* found and the transient op failed, so their nodes start in one valid state
-.ic v(xlo.xdiv.a)=0            v(xlo.xdiv.ab)={vdd}
-.ic v(xlo.xdiv.b)=0            v(xlo.xdiv.bb)={vdd}
-.ic v(xlo.xtspc.t1)={vdd}      v(xlo.xtspc.xdiv1.x)=0     v(xlo.xtspc.xdiv1.y)={vdd}
-.ic v(xlo.xtspc.t2)=0          v(xlo.xtspc.xdiv2.x)={vdd} v(xlo.xtspc.xdiv2.y)={vdd}
-.ic v(xlo.xtspc.t3)={vdd}      v(xlo.xtspc.xdiv3.x)=0     v(xlo.xtspc.xdiv3.y)=0
-
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
-.tran 10p 1020n 0 2p
+.csparam t_stop       = {t_low_end}
+.csparam t_search_end = {t_search_end}
 
 .control
 save xlo.tank_p xlo.tank_n lo_i_p lo_q_p lo_i_n lo_q_n done fail code2 code1 code0 i(vsupply) en_pin xlo.vreg xlo.vbias
@@ -74,12 +73,12 @@ save xlo.tank_p xlo.tank_n lo_i_p lo_q_p lo_i_n lo_q_n done fail code2 code1 cod
 * first 150 ns at tt the default of 7 changed the drain peak by 0.1 mV and
 * saved 7% of the steps.
 set xtrtol=7
-run
+tran 10p $&t_stop 0 2p
 meas tran drain_peak_p max v(xlo.tank_p)
 meas tran drain_peak_n max v(xlo.tank_n)
 let drain_peak_v = max(drain_peak_p, drain_peak_n)
 echo "drain_peak_v = $&drain_peak_v"
-meas tran vreg_final find v(xlo.vreg) at=850n
+meas tran vreg_final find v(xlo.vreg) at=$&t_search_end
 echo "vreg_v = $&vreg_final"
 linearize
 let tank_p = v(xlo.tank_p)

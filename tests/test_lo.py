@@ -57,20 +57,50 @@ class StartupTest(unittest.TestCase):
         # envelope 0.1 V until 100 ns, then 0.8 V
         time = grid(200e-9)
         wave = sine(time, 5e9, lambda t: 0.1 if t < 100e-9 else 0.8)
-        t90 = lo.startup_time(time, wave, 10e-9, 150e-9, 170e-9)
+        t90 = lo.settled_from(time, wave, 10e-9, 140e-9, 150e-9, 170e-9)
         self.assertAlmostEqual(t90 * 1e9, 90.0, delta=0.2)
 
     def test_ramp_reaches_ninety_percent(self):
         # linear ramp to 1 V at 100 ns: 90% at 90 ns from zero
         time = grid(200e-9)
         wave = sine(time, 5e9, lambda t: min(t / 100e-9, 1.0))
-        t90 = lo.startup_time(time, wave, 0.0, 150e-9, 170e-9)
+        t90 = lo.settled_from(time, wave, 0.0, 140e-9, 150e-9, 170e-9)
         self.assertAlmostEqual(t90 * 1e9, 90.0, delta=0.3)
+
+    def test_glitch_does_not_start(self):
+        # one 0.75 V sample at 30 ns on a tank that settles at 0.8 V from 100 ns
+        time = grid(200e-9)
+        wave = sine(time, 5e9, lambda t: 0.1 if t < 100e-9 else 0.8)
+        wave = [0.75 if abs(t - 30e-9) < STEP / 2 else v
+                for t, v in zip(time, wave)]
+        t90 = lo.settled_from(time, wave, 10e-9, 140e-9, 150e-9, 170e-9)
+        self.assertAlmostEqual(t90 * 1e9, 90.0, delta=0.2)
+
+    def test_dip_moves_start_up(self):
+        # settled from 50 ns, then a dip to 60% from 80 to 90 ns
+        time = grid(200e-9)
+        wave = sine(time, 5e9, lambda t: 0.6 if t < 50e-9 or 80e-9 < t < 90e-9
+                    else 1.0)
+        t90 = lo.settled_from(time, wave, 0.0, 140e-9, 150e-9, 170e-9)
+        self.assertAlmostEqual(t90 * 1e9, 90.0, delta=0.3)
+
+    def test_dip_after_stop_is_ignored(self):
+        time = grid(200e-9)
+        wave = sine(time, 5e9, lambda t: 0.6 if t < 50e-9 or 120e-9 < t < 125e-9
+                    else 1.0)
+        t90 = lo.settled_from(time, wave, 0.0, 110e-9, 150e-9, 170e-9)
+        self.assertAlmostEqual(t90 * 1e9, 50.0, delta=0.3)
 
     def test_dead_tank_fails(self):
         time = grid(50e-9)
         with self.assertRaises(lo.MeasureError):
-            lo.startup_time(time, [0.0] * len(time), 0.0, 20e-9, 40e-9)
+            lo.settled_from(time, [0.0] * len(time), 0.0, 20e-9, 20e-9, 40e-9)
+
+    def test_low_at_stop_fails(self):
+        time = grid(200e-9)
+        wave = sine(time, 5e9, lambda t: 0.3 if 100e-9 < t < 145e-9 else 1.0)
+        with self.assertRaises(lo.MeasureError):
+            lo.settled_from(time, wave, 0.0, 140e-9, 150e-9, 170e-9)
 
 
 class ValidTest(unittest.TestCase):
@@ -84,10 +114,10 @@ class ValidTest(unittest.TestCase):
         return values
 
     def test_valid_after_short_cycles(self):
-        vdd = 1.2
+        vdd = 1.08
         time = grid(40e-9, 5e-12)
         wave = self.square(time, 0.4e-9, 10e-9, vdd)
-        start = lo.valid_from(time, wave, vdd)
+        start = lo.valid_from(time, wave, vdd, 40e-9)
         self.assertAlmostEqual(start * 1e9, 10.0, delta=0.45)
 
     def test_late_dropout_moves_validity(self):
@@ -96,20 +126,30 @@ class ValidTest(unittest.TestCase):
         wave = self.square(time, 0.4e-9, 0.0, vdd)
         wave = [0.5 * v if 20e-9 < t < 21e-9 else v
                 for t, v in zip(time, wave)]
-        self.assertGreater(lo.valid_from(time, wave, vdd), 20e-9)
+        self.assertGreater(lo.valid_from(time, wave, vdd, 40e-9), 20e-9)
 
-    def test_short_last_cycle_is_never_valid(self):
+    def test_short_cycles_after_stop_are_ignored(self):
+        vdd = 1.2
+        time = grid(40e-9, 5e-12)
+        wave = self.square(time, 0.4e-9, 5e-9, vdd)
+        wave = [0.8 * v if t > 30e-9 else v for t, v in zip(time, wave)]
+        self.assertAlmostEqual(lo.valid_from(time, wave, vdd, 29e-9) * 1e9,
+                               5.0, delta=0.45)
+        with self.assertRaises(lo.NeverValid):
+            lo.valid_from(time, wave, vdd, 40e-9)
+
+    def test_stopped_phase_is_never_valid(self):
         vdd = 1.2
         time = grid(40e-9, 5e-12)
         wave = self.square(time, 0.4e-9, 0.0, vdd)
-        wave = [0.8 * v if t > 39e-9 else v for t, v in zip(time, wave)]
+        wave = [0.0 if t > 20e-9 else v for t, v in zip(time, wave)]
         with self.assertRaises(lo.NeverValid):
-            lo.valid_from(time, wave, vdd)
+            lo.valid_from(time, wave, vdd, 40e-9)
 
     def test_flat_phase_fails(self):
         time = grid(10e-9)
         with self.assertRaises(lo.MeasureError):
-            lo.valid_from(time, [0.0] * len(time), 1.2)
+            lo.valid_from(time, [0.0] * len(time), 1.2, 10e-9)
 
 
 class FigureTest(unittest.TestCase):
@@ -162,64 +202,95 @@ class PostScriptTest(unittest.TestCase):
             result = self.run_post(folder)
             self.assertNotEqual(result.returncode, 0)
 
-    def known_record(self, low_first):
-        # tank at 4.9 GHz, 5.05 GHz at vtune 0.1 and 4.75 GHz at 1.0,
-        # done at 805 ns, 2 mA from 1.2 V, swing 0.4 V reached at 105 ns
-        vdd = 1.2
-        time = grid(940e-9, 20e-12)
-        first, second = (4.75e9, 5.05e9) if low_first else (5.05e9, 4.75e9)
+    def write_record(self, folder, vdd, fail_at=None):
+        """Known whole-circuit record.
+
+        Tank at 4.90 GHz at vsearch, 5.20 GHz at vtune 0.1 V and 4.70 GHz at
+        1.0 V. The envelope ramps from en (10 ns) to 0.4 V at 121.1 ns, dips to
+        0.3 V from 200 to 205 ns and drops to 0.2 V for 20 ns at the first
+        bank switch (code1 rises at 400 ns, the code ends at 110). done rises
+        at 500 ns. Phase k swings to 0.7 vdd until 180 - 10k ns and every
+        phase does after 590 ns,
+        lo_q_n runs 0.2% fast, and the supply draws 2 mA.
+        """
+        time = grid(630e-9, 20e-12)
 
         def tank_frequency(t):
-            if t < 862e-9:
+            if t < 548e-9:
                 return 4.90e9
-            return first if t < 902e-9 else second
+            return 5.20e9 if t < 596e-9 else 4.70e9
 
-        phase, last = 0.0, 0.0
+        def amplitude(t):
+            if 200e-9 <= t < 205e-9:
+                return 0.3
+            if 400e-9 <= t < 420e-9:
+                return 0.2
+            return 0.4 * min(max((t - 10e-9) / 111.1e-9, 0.0), 1.0)
+
+        tank_phase, last = 0.0, 0.0
+        lo_cycles = [0.0] * 4
         rows = []
         for t in time:
-            phase += 2 * math.pi * tank_frequency(t) * (t - last)
+            step = t - last
             last = t
-            amplitude = 0.4 * min(max((t - 5e-9) / 111.1e-9, 0.0), 1.0)
-            vd = amplitude * math.sin(phase)
-            lo_phase = (phase / (2 * math.pi) / 2) % 1.0
-            phases = [vdd if (lo_phase - k / 4) % 1.0 < 0.25 else 0.0
+            tank_phase += 2 * math.pi * tank_frequency(t) * step
+            for k in range(4):
+                lo_cycles[k] += tank_frequency(t) / 2 * step \
+                    * (1.002 if k == 3 else 1.0)
+            tops = [0.7 * vdd if t < 180e-9 - 10e-9 * k or t > 590e-9
+                    else vdd for k in range(4)]
+            phases = [tops[k] if (lo_cycles[k] - k / 4) % 1.0 < 0.25 else 0.0
                       for k in range(4)]
-            done = vdd if t > 805e-9 else 0.0
-            rows.append([t, 0.8 + vd, 0.8 - vd] + phases
-                        + [done, 0.0, vdd, 0.0, 0.0, 2e-3])
+            vd = amplitude(t) * math.sin(tank_phase)
+            done = vdd if t > 500e-9 else 0.0
+            failed = vdd if fail_at is not None and t > fail_at else 0.0
+            code1 = vdd if t > 400e-9 else 0.0
+            rows.append([t, 0.8 + vd / 2, 0.8 - vd / 2] + phases
+                        + [done, failed, vdd, code1, 0.0, 2e-3])
+        shutil.copy(os.path.join(CASES, "run.sp"), folder)
+        with open(os.path.join(folder, "lo_wave.txt"), "w") as handle:
+            handle.write("time tank_p tank_n lo_i_p lo_q_p lo_i_n lo_q_n "
+                         "done fail code2 code1 code0 isupply\n")
+            for row in rows:
+                handle.write(" ".join("%.7e" % v for v in row) + "\n")
+
+    def test_known_record(self):
         with tempfile.TemporaryDirectory() as folder:
-            deck = open(os.path.join(CASES, "run.sp")).read()
-            if low_first:
-                deck = deck.replace("t_high_end   = 900n", "t_high_end   = 940n")
-                deck = deck.replace("t_low_end    = 940n", "t_low_end    = 900n")
-            with open(os.path.join(folder, "run.sp"), "w") as handle:
-                handle.write(deck)
-            with open(os.path.join(folder, "lo_wave.txt"), "w") as handle:
-                handle.write("time tank_p tank_n lo_i_p lo_q_p lo_i_n lo_q_n "
-                             "done fail code2 code1 code0 isupply\n")
-                for row in rows:
-                    handle.write(" ".join("%.6e" % v for v in row) + "\n")
-            result = self.run_post(folder)
+            self.write_record(folder, 1.08)
+            result = self.run_post(folder, "1.08")
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         figures = {k: float(v) for k, v in figures.items()}
-        self.assertEqual(figures["code"], 4)
-        self.assertAlmostEqual(figures["done_ns"], 800.0, delta=0.1)
-        self.assertAlmostEqual(figures["f_high_ghz"], 5.05, delta=0.002)
-        self.assertAlmostEqual(figures["f_low_ghz"], 4.75, delta=0.002)
-        self.assertAlmostEqual(figures["tune_up_mhz"], 150.0, delta=3)
-        self.assertAlmostEqual(figures["tune_down_mhz"], 150.0, delta=3)
-        self.assertAlmostEqual(figures["band_margin_mhz"], 25.0, delta=2)
-        self.assertAlmostEqual(figures["power_mw"], 2.4, delta=1e-3)
-        self.assertAlmostEqual(figures["swing_v"], 0.4, delta=0.01)
-        self.assertAlmostEqual(figures["startup_ns"], 100.0, delta=1.5)
-        self.assertLess(figures["lo_valid_ns"], 20)
+        self.assertEqual(figures["code"], 6)
+        self.assertEqual(figures["done"], 1)
+        self.assertEqual(figures["fail"], 0)
+        self.assertAlmostEqual(figures["done_ns"], 490.0, delta=0.1)
+        self.assertAlmostEqual(figures["first_switch_ns"], 390.0, delta=0.1)
+        self.assertAlmostEqual(figures["f_search_ghz"], 4.90, delta=0.002)
+        self.assertAlmostEqual(figures["f_high_ghz"], 5.20, delta=0.002)
+        self.assertAlmostEqual(figures["f_low_ghz"], 4.70, delta=0.002)
+        self.assertAlmostEqual(figures["tune_up_mhz"], 300.0, delta=3)
+        self.assertAlmostEqual(figures["tune_down_mhz"], 200.0, delta=3)
+        # 2400 - 1.002 * 2350 at the low end, 2600 - 2500 at the high end
+        self.assertAlmostEqual(figures["band_margin_mhz"], 45.3, delta=1)
+        self.assertAlmostEqual(figures["power_mw"], 2.16, delta=1e-3)
+        self.assertAlmostEqual(figures["swing_v"], 0.2, delta=0.005)
+        self.assertAlmostEqual(figures["startup_ns"], 195.0, delta=1)
+        self.assertAlmostEqual(figures["lo_valid_ns"], 170.0, delta=1)
 
-    def test_known_record_high_end_first(self):
-        self.known_record(low_first=False)
+    def test_raised_fail_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_record(folder, 1.2, fail_at=450e-9)
+            result = self.run_post(folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("fail", result.stderr)
 
-    def test_known_record_low_end_first(self):
-        self.known_record(low_first=True)
+    def test_missing_folder_fails(self):
+        env = dict(os.environ, SIGNOFF_VDD="1.2")
+        env.pop("SIGNOFF_DIR", None)
+        result = subprocess.run([sys.executable, POST], env=env,
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
 
     def test_missing_schedule_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -3,19 +3,18 @@
 # ==============================================================================
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
                                 "..", "..", "tools"))
 
-from lomeasure import edges, lo, tank  # noqa: E402
+from lomeasure import deck, edges, lo  # noqa: E402
 
 PHASES = ("lo_i_p", "lo_q_p", "lo_i_n", "lo_q_n")
-SCHEDULE = ("t_en", "t_search_end", "t_ramp", "t_high_end", "t_low_end",
-            "vsearch")
+CODE_BITS = ((2, "code2"), (1, "code1"), (0, "code0"))
+SCHEDULE = ("t_en", "t_search_end", "t_high_start", "t_high_end",
+            "t_low_start", "t_low_end")
 SETTLE = 20e-9
-HOLD_SETTLE = 15e-9
 
 
 def fail(message):
@@ -23,16 +22,14 @@ def fail(message):
     sys.exit(1)
 
 
-def schedule(deck):
-    found = {}
-    for line in open(deck):
-        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)", line, re.I)
-        if match and match.group(1).lower() in SCHEDULE:
-            found[match.group(1).lower()] = tank.spice_number(match.group(2))
-    missing = [name for name in SCHEDULE if name not in found]
-    if missing:
-        fail("run.sp lacks .param %s" % ", ".join(missing))
-    return found
+def first_switch(time, waves, level, after):
+    """First change of any code bit after the given time."""
+    found = []
+    for _, name in CODE_BITS:
+        for rising in (True, False):
+            found.extend(t for t in lo.crossings(time, waves[name], level, rising)
+                         if t > after)
+    return min(found) if found else None
 
 
 def main():
@@ -40,45 +37,35 @@ def main():
     vdd = os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
         fail("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    vdd = float(vdd)
-    times = schedule(os.path.join(folder, "run.sp"))
     try:
+        vdd = float(vdd)
+        times = deck.read(os.path.join(folder, "run.sp"), SCHEDULE)
         time, waves = edges.read_waves(os.path.join(folder, "lo_wave.txt"))
-    except edges.WaveError as error:
+    except (ValueError, edges.WaveError) as error:
         fail(str(error))
     needed = ("tank_p", "tank_n", "done", "fail", "code2", "code1", "code0",
               "isupply") + PHASES
     missing = [name for name in needed if name not in waves]
     if missing:
         fail("lo_wave.txt lacks %s" % ", ".join(missing))
+    if time[-1] < times["t_low_end"]:
+        fail("record ends at %.1f ns, before the schedule" % (time[-1] * 1e9))
 
     differential = [p - n for p, n in zip(waves["tank_p"], waves["tank_n"])]
     t_en = times["t_en"]
     t_search_end = times["t_search_end"]
-    t_high_end = times["t_high_end"]
-    t_low_end = times["t_low_end"]
-    # Each hold is measured once vtune has ramped and settled. Either end of
-    # the control range may come first.
-    first_end = min(t_high_end, t_low_end)
-    high_start = (t_search_end if t_high_end == first_end else t_low_end) \
-        + times["t_ramp"] + HOLD_SETTLE
-    low_start = (t_search_end if t_low_end == first_end else t_high_end) \
-        + times["t_ramp"] + HOLD_SETTLE
-    if t_high_end == t_low_end:
-        fail("the two holds of the control range end together")
+    level = vdd / 2
     figures = []
     errors = []
 
     # search outcome
     try:
-        t_done = lo.first_rise(time, waves["done"], vdd / 2, t_en)
+        t_done = lo.first_rise(time, waves["done"], level, t_en)
     except lo.MeasureError:
         t_done = None
         errors.append("done never rises")
-    failed = max(waves["fail"]) > vdd / 2
-    code = sum((1 << bit) for bit, name in ((2, "code2"), (1, "code1"),
-                                            (0, "code0"))
-               if waves[name][-1] > vdd / 2)
+    failed = max(waves["fail"]) > level
+    code = sum(1 << bit for bit, name in CODE_BITS if waves[name][-1] > level)
     figures.append(("done", 0 if t_done is None else 1))
     figures.append(("fail", 1 if failed else 0))
     figures.append(("code", code))
@@ -89,12 +76,16 @@ def main():
                           "vtune moves" % (t_done * 1e9))
             t_done = None
 
-    # after the search, vtune at vsearch, then at each end
+    # start-up, up to the first bank switch
     if t_done is not None:
         settle = (t_done, t_done + SETTLE)
+        switch = first_switch(time, waves, level, t_en + 1e-9)
+        if switch is None or switch > t_done:
+            switch = t_done
+        figures.append(("first_switch_ns", (switch - t_en) * 1e9))
         try:
             figures.append(("startup_ns",
-                            lo.startup_time(time, differential, t_en,
+                            lo.settled_from(time, differential, t_en, switch,
                                             *settle) * 1e9))
         except lo.MeasureError as error:
             errors.append("startup: %s" % error)
@@ -108,12 +99,14 @@ def main():
                  if settle[0] <= t <= settle[1]]
         if peaks:
             figures.append(("swing_v", sum(peaks) / len(peaks) / 2))
+
+        # tank and LO at vsearch, then at each end of the control range
+        high = (times["t_high_start"], times["t_high_end"])
+        low = (times["t_low_start"], times["t_low_end"])
         try:
             f_search = lo.mean_frequency(time, differential, 0.0, *settle)
-            f_high = lo.mean_frequency(time, differential, 0.0,
-                                       high_start, t_high_end)
-            f_low = lo.mean_frequency(time, differential, 0.0,
-                                      low_start, t_low_end)
+            f_high = lo.mean_frequency(time, differential, 0.0, *high)
+            f_low = lo.mean_frequency(time, differential, 0.0, *low)
             figures.append(("f_search_ghz", f_search / 1e9))
             figures.append(("f_high_ghz", f_high / 1e9))
             figures.append(("f_low_ghz", f_low / 1e9))
@@ -122,11 +115,9 @@ def main():
         except lo.MeasureError as error:
             errors.append("tank frequency: %s" % error)
         try:
-            low_end = [lo.mean_frequency(time, waves[name], vdd / 2,
-                                         low_start, t_low_end)
+            low_end = [lo.mean_frequency(time, waves[name], level, *low)
                        for name in PHASES]
-            high_end = [lo.mean_frequency(time, waves[name], vdd / 2,
-                                          high_start, t_high_end)
+            high_end = [lo.mean_frequency(time, waves[name], level, *high)
                         for name in PHASES]
             figures.append(("lo_low_ghz", max(low_end) / 1e9))
             figures.append(("lo_high_ghz", min(high_end) / 1e9))
@@ -135,21 +126,18 @@ def main():
         except lo.MeasureError as error:
             errors.append("LO frequency: %s" % error)
 
-    # LO valid from enable
-    # A phase that toggles but never reaches full swing for good is printed
-    # as valid only at the end of the record, which fails the row.
-    try:
-        starts = []
-        for name in PHASES:
-            try:
-                starts.append(lo.valid_from(time, waves[name], vdd))
-            except lo.NeverValid as error:
-                print("lo post: %s: %s, so lo_valid_ns is the record's end"
-                      % (name, error), file=sys.stderr)
-                starts.append(time[-1])
+    # LO valid from enable, judged up to the end of the hold at vsearch
+    starts = []
+    for name in PHASES:
+        try:
+            starts.append(lo.valid_from(time, waves[name], vdd, t_search_end))
+        except lo.MeasureError as error:
+            print("lo post: %s: %s, so lo_valid_ns has no figure"
+                  % (name, error), file=sys.stderr)
+            starts = None
+            break
+    if starts:
         figures.append(("lo_valid_ns", (max(starts) - t_en) * 1e9))
-    except lo.MeasureError as error:
-        errors.append("LO valid: %s" % error)
 
     for name, value in figures:
         print("%s = %.6g" % (name, value))

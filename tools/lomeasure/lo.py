@@ -68,17 +68,24 @@ def envelope(time, differential):
     return peaks
 
 
-def startup_time(time, differential, enable, settle_start, settle_stop):
-    """Enable to 90% of the mean envelope over the settle window."""
+def settled_from(time, differential, enable, stop, settle_start, settle_stop):
+    """Enable to the time after which the envelope stays at or above 90% of
+    its mean over the settle window, judged up to stop."""
     peaks = envelope(time, differential)
     settled = [p for t, p in peaks if settle_start <= t <= settle_stop]
     if len(settled) < 2 * MIN_CYCLES:
         raise MeasureError("tank does not oscillate in the settle window")
     target = 0.9 * sum(settled) / len(settled)
-    for t, p in peaks:
-        if t >= enable and p >= target:
-            return t - enable
-    raise MeasureError("envelope never reaches 90%")
+    span = [(t, p) for t, p in peaks if enable <= t <= stop]
+    if len(span) < 2:
+        raise MeasureError("no tank cycles between enable and %.3g s" % stop)
+    if span[-1][1] < target:
+        raise MeasureError("envelope is below 90%% at %.3g s" % span[-1][0])
+    since = span[0][0]
+    for (_, before), (t, _) in zip(span, span[1:]):
+        if before < target:
+            since = t
+    return since - enable
 
 
 # ------------------------------------------------------------------------------
@@ -89,19 +96,24 @@ class NeverValid(MeasureError):
     """The phase toggles, but its last cycle still misses 10% or 90%."""
 
 
-def valid_from(time, values, vdd):
-    """Start of the first cycle from which every cycle reaches 10% and 90%."""
-    edges = crossings(time, values, vdd / 2)
+def valid_from(time, values, vdd, stop):
+    """Start of the first cycle from which every cycle up to stop reaches 10%
+    and 90% of vdd."""
+    edges = [t for t in crossings(time, values, vdd / 2) if t <= stop]
     if len(edges) < MIN_CYCLES + 1:
         raise MeasureError("phase does not toggle")
+    periods = sorted(b - a for a, b in zip(edges, edges[1:]))
+    if stop - edges[-1] > 2 * periods[len(periods) // 2]:
+        raise NeverValid("phase stops toggling %.3g s before %.3g s"
+                         % (stop - edges[-1], stop))
     good_from = None
     k = 0
-    for start, stop in zip(edges, edges[1:]):
+    for start, end in zip(edges, edges[1:]):
         high, low = -1e9, 1e9
         while k < len(time) and time[k] < start:
             k += 1
         j = k
-        while j < len(time) and time[j] <= stop:
+        while j < len(time) and time[j] <= end:
             high = max(high, values[j])
             low = min(low, values[j])
             j += 1
@@ -111,7 +123,8 @@ def valid_from(time, values, vdd):
         else:
             good_from = None
     if good_from is None:
-        raise NeverValid("last cycle does not swing rail to rail")
+        raise NeverValid("last cycle before %.3g s does not swing rail to rail"
+                         % stop)
     return good_from
 
 
