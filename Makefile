@@ -3,6 +3,7 @@
 # ==============================================================================
 
 CONFIG   := signoff/lerwick_lo.toml
+EXTRA    := benches/extra.toml
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
 CORNERS  := tt,ss_hot,ss_cold,ff_cold
@@ -12,29 +13,42 @@ CORNER   ?= tt
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners wake push test unit signoff kick lvs pex model cal-mc clean
+.PHONY: all setup typ corners wake push test unit signoff kick step lvs pex \
+        model cal-mc clean
 
 all: rtl
+
+# tools and kit, installed where missing
+setup:
+	bash tools/setup.sh
 
 # ------------------------------------------------------------------------------
 # Whole circuit
 # ------------------------------------------------------------------------------
 
-typ: rtl
+typ: setup rtl
 	$(SIGNOFF) sim $(CONFIG) lo --corner tt
 
-corners: rtl
+corners: setup rtl
 	$(SIGNOFF) sim $(CONFIG) lo --corner $(CORNERS)
 
-wake: rtl
+wake: setup rtl
 	$(SIGNOFF) sim $(CONFIG) lo --corner $(CORNER) --at vdd=$(SUPPLY) --at temp=$(TEMP)
 
-push:
+push: setup
 	$(SIGNOFF) sim $(CONFIG) push --corner $(CORNERS)
 
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+
 # tank noise behind the start-up current of the benches
-kick:
-	$(SIGNOFF) sim $(CONFIG) kick --corner tt
+kick: setup
+	$(SIGNOFF) sim $(EXTRA) kick --corner tt
+
+# tank frequency against the largest time step of the lo bench
+step: setup
+	$(SIGNOFF) sim $(EXTRA) step --corner tt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -43,7 +57,7 @@ kick:
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-test: rtl unit test-rtl test-reset test-cosim signoff
+test: setup rtl unit test-rtl test-reset test-cosim signoff
 
 signoff: rtl
 	@status=0; for config in signoff/*.toml; do \

@@ -57,8 +57,8 @@ foreach step 1p 2p 3p 4p 5p
   let vd = v(tank_p) - v(tank_n)
   let t_from = t_stop - t_window
   meas tran t_first when vd=0 rise=1 from=$&t_from
-  meas tran t_last when vd=0 rise=201 from=$&t_from
-  let f_ghz = 200 / (t_last - t_first) / 1e9
+  meas tran t_last when vd=0 rise=151 from=$&t_from
+  let f_ghz = 150 / (t_last - t_first) / 1e9
   echo "f_ghz_$step = $&f_ghz"
   destroy all
 end
