@@ -15,7 +15,7 @@
 * time constants of the slowest bias node.
 .param t_power      = 5n
 .param t_en         = 10n
-.param t_search_end = 840n
+.param t_search_end = 790n
 .param vtune_slew   = 5e6
 .param t_settle     = 60n
 .param t_window     = 20n

@@ -19,7 +19,7 @@ module lo_search (
     // ------------------------------------------------------------------------
 
     localparam [2:0] START_CODE  = 3'b100;
-    localparam [3:0] WAIT_LAST   = 4'd11;    // 12 cycles of oscillator build-up
+    localparam [3:0] WAIT_LAST   = 4'd9;     // first window 300 ns or more after en
     localparam [2:0] PASS_PHASE  = 3'd5;     // settle, four counting, pass
     localparam [5:0] KEEP_COUNT  = 6'd31;    // 4.96 GHz in a 100 ns window
     localparam [5:0] LEAST_COUNT = 6'd26;    // 4.16 GHz, below every code at every corner

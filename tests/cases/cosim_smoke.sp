@@ -29,13 +29,13 @@ aout [fail_d done_d count_en_d code2_d code1_d code0_d]
 
 * 40 MHz reference. div16 runs at 5.0 GHz / 16 (31 counts, kept) through the
 * windows of the first two steps, and at 4.64 GHz / 16 (29 counts, cleared)
-* from 650 ns, so the last window clears bit 0 and the code is 110. A code
+* from 600 ns, so the last window clears bit 0 and the code is 110. A code
 * read in reversed bit order gives 011.
 ven    en      0  pulse(0 1.2 10n   50p 50p 1      2)
 vref   ref_clk 0  pulse(0 1.2 3n    50p 50p 12.45n 25n)
 vfast  fast    0  pulse(0 1.2 0.7n  50p 50p 1.55n  3.2n)
 vslow  slow    0  pulse(0 1.2 0.7n  50p 50p 1.674n 3.448n)
-bdiv16 div16   0  v = time < 650n ? v(fast) : v(slow)
+bdiv16 div16   0  v = time < 600n ? v(fast) : v(slow)
 
 * ------------------------------------------------------------------------------
 * Run

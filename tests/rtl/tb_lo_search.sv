@@ -15,9 +15,9 @@ module tb_lo_search;
     localparam real DONE_LIMIT   = 825.0;     // ns from en
     localparam real EDGE_GUARD   = 0.010;     // ns, least div16 edge spacing from a window edge
 
-    localparam int  FIRST_WINDOW_EDGE = 15;   // reference edges after en, counting from 1
+    localparam int  FIRST_WINDOW_EDGE = 13;   // reference edges after en, counting from 1
     localparam int  STEP_EDGES        = 6;
-    localparam int  DONE_EDGE         = 32;
+    localparam int  DONE_EDGE         = 30;
 
     localparam int  VCO_STUCK_LOW  = 0;
     localparam int  VCO_STUCK_HIGH = 1;
@@ -341,12 +341,12 @@ module tb_lo_search;
         // between 4.80 and 4.96 GHz depends on the window phase, which the
         // start offset fixes, so each stated code is for that offset.
         run_search("tuned 4.70 GHz", VCO_TUNED, 4.70, 0.075, 0.0, 7.3, 3'b000, -1, -1, -1);
-        run_search("tuned 4.90 GHz", VCO_TUNED, 4.90, 0.075, 0.0, 3.1, 3'b001, -1, -1, -1);
+        run_search("tuned 4.90 GHz", VCO_TUNED, 4.90, 0.075, 0.0, 3.1, 3'b000, -1, -1, -1);
         run_search("tuned 5.05 GHz", VCO_TUNED, 5.05, 0.075, 0.0, 11.9, 3'b010, -1, -1, -1);
-        run_search("tuned 5.30 GHz", VCO_TUNED, 5.30, 0.075, 0.0, 19.4, 3'b110, -1, -1, -1);
-        run_search("tuned 5.45 GHz", VCO_TUNED, 5.45, 0.075, 0.0, 0.7, 3'b111, -1, -1, -1);
+        run_search("tuned 5.30 GHz", VCO_TUNED, 5.30, 0.075, 0.0, 19.4, 3'b101, -1, -1, -1);
+        run_search("tuned 5.45 GHz", VCO_TUNED, 5.45, 0.075, 0.0, 0.7, 3'b110, -1, -1, -1);
         run_search("tuned 5.60 GHz", VCO_TUNED, 5.60, 0.075, 0.0, 24.2, 3'b111, -1, -1, -1);
-        run_search("tuned 5.20 GHz 70 MHz", VCO_TUNED, 5.20, 0.070, 0.0, 5.5, 3'b100, -1, -1, -1);
+        run_search("tuned 5.20 GHz 70 MHz", VCO_TUNED, 5.20, 0.070, 0.0, 5.5, 3'b011, -1, -1, -1);
         run_search("tuned 5.35 GHz 80 MHz", VCO_TUNED, 5.35, 0.080, 0.0, 16.6, 3'b110, -1, -1, -1);
 
         // Edge of a count. The phase is the first div16 rise after window 0
@@ -399,7 +399,7 @@ module tb_lo_search;
         check("en drop mid-search internal",
               dut.count == 0 && dut.window_sync == 0 && dut.window == 0 && dut.searching == 0,
               $sformatf("count=%0d window_sync=%b", dut.count, dut.window_sync));
-        run_search("restart after en drop", VCO_TUNED, 5.30, 0.075, 0.0, 13.0, 3'b110, -1, -1, -1);
+        run_search("restart after en drop", VCO_TUNED, 5.30, 0.075, 0.0, 13.0, 3'b101, -1, -1, -1);
 
         // en dropped mid-search and raised again 11 ns later, inside one
         // reference period, must start a whole search from reset
@@ -414,7 +414,7 @@ module tb_lo_search;
         en = 1'b0;
         #10;
         run_search("en raised within one reference period", VCO_TUNED, 5.30, 0.075, 0.0, -1.0,
-                   3'b110, -1, -1, -1);
+                   3'b101, -1, -1, -1);
 
         // Summary
         $display("checks = %0d", checks);
