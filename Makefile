@@ -64,6 +64,9 @@ signoff: rtl
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== run time of each bench in build/signoff/$$name"; \
+	  $(PYTHON) tools/ledger.py build/signoff/$$name || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
