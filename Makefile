@@ -12,9 +12,10 @@ TEMP     ?= 27
 CORNER   ?= tt
 
 include rtl/rtl.mk
+include layout/layout.mk
 
-.PHONY: all setup typ corners wake push test unit signoff kick step lvs pex \
-        model cal-mc clean
+.PHONY: all setup typ corners wake push test unit signoff kick step model \
+        cal-mc clean
 
 all: rtl
 
@@ -57,9 +58,9 @@ step: setup
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-test: setup rtl unit test-rtl test-reset test-cosim signoff
+test: setup rtl unit test-rtl test-reset test-cosim rules pex signoff
 
-signoff: rtl
+signoff: rtl pex
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
@@ -72,9 +73,6 @@ signoff: rtl
 # ------------------------------------------------------------------------------
 # Not built yet
 # ------------------------------------------------------------------------------
-
-lvs pex:
-	@echo "make $@: the VCO core has no layout yet"; exit 1
 
 model:
 	@echo "make model: the real-number model is not built yet"; exit 1

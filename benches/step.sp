@@ -9,7 +9,7 @@
 * Parameters
 * ------------------------------------------------------------------------------
 
-.param t_stop   = 200n
+.param t_stop   = 400n
 .param t_window = 40n
 
 * ------------------------------------------------------------------------------
@@ -51,15 +51,22 @@ cw_tn   tank_n 0 50f
 
 .control
 set num_threads=1
-save tank_p tank_n
-foreach step 1p 2p 3p 4p 5p
+save tank_p tank_n vbias
+foreach step 1p 2p 3p
   tran 10p $&t_stop 0 $step
   let vd = v(tank_p) - v(tank_n)
   let t_from = t_stop - t_window
   meas tran t_first when vd=0 rise=1 from=$&t_from
   meas tran t_last when vd=0 rise=151 from=$&t_from
+  meas tran swing max vd from=$&t_from
+  meas tran bias avg v(vbias) from=$&t_from
   let f_ghz = 150 / (t_last - t_first) / 1e9
   echo "f_ghz_$step = $&f_ghz"
+  let t_mid = t_from - 100n
+  meas tran t_first_mid when vd=0 rise=1 from=$&t_mid
+  meas tran t_last_mid when vd=0 rise=151 from=$&t_mid
+  let f_mid_ghz = 150 / (t_last_mid - t_first_mid) / 1e9
+  echo "f_mid_ghz_$step = $&f_mid_ghz"
   destroy all
 end
 .endc

@@ -63,10 +63,9 @@ xout_ce count_en count_en_l vdd vss sg13g2_buf_1
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-cw_tp   tank_p  vss  50f
-cw_tn   tank_n  vss  50f
+* The tank and vbias wiring is inside the drawn core and comes with its
+* extracted netlist
 cw_vreg vreg    vss  30f
-cw_vb   vbias   vss  5f
 cw_cp   clk_p   vss  3f
 cw_cn   clk_n   vss  3f
 cw_q0   q0      vss  2f

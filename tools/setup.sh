@@ -29,7 +29,7 @@ fi
 # ------------------------------------------------------------------------------
 
 status=0
-for tool in make python3 ngspice iverilog vvp yosys signoff; do
+for tool in make python3 ngspice iverilog vvp yosys magic signoff; do
     command -v "$tool" >/dev/null || { echo "setup: missing tool: $tool"; status=1; }
 done
 
@@ -40,4 +40,8 @@ for dir in /usr/local/lib/ngspice /usr/lib/ngspice /usr/lib/x86_64-linux-gnu/ngs
 done
 [ -n "$ivlng" ] || { echo "setup: missing ngspice ivlng.so for d_cosim"; status=1; }
 [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: missing kit $PDK_ROOT/ihp-sg13g2"; status=1; }
+
+# KLayout's Python module draws the EXTBlock layer and checks the rules
+"${PYTHON_EXE:-/opt/eda/bin/python3}" -c "import klayout.db" 2>/dev/null || {
+    echo "setup: missing the klayout module in ${PYTHON_EXE:-/opt/eda/bin/python3}"; status=1; }
 exit $status
