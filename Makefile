@@ -14,8 +14,8 @@ CORNER   ?= tt
 include rtl/rtl.mk
 include layout/layout.mk
 
-.PHONY: all setup typ corners wake push test unit signoff kick step model \
-        cal-mc clean
+.PHONY: all setup typ corners wake push test unit signoff kick step crossings \
+        crossings-lo model cal-mc clean
 
 all: rtl
 
@@ -50,6 +50,19 @@ kick: setup
 # tank frequency against the largest time step of the lo bench
 step: setup
 	$(SIGNOFF) sim $(EXTRA) step --corner tt
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS       := ss_cold_hv,ff_hot_lv
+CROSSING_BENCHES := reg amp lut quad core
+
+crossings: setup rtl pex
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim $(EXTRA) $$bench --corner $(CROSSINGS) --samples 0 || status=1; \
+	done; exit $$status
+
+# the whole circuit at the crossings, about an hour of CPU each
+crossings-lo: setup rtl pex
+	$(SIGNOFF) sim $(EXTRA) lo --corner $(CROSSINGS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

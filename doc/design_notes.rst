@@ -148,6 +148,50 @@ now reads as valid only at the end of the record, which fails the
 lo_startup row and leaves the other figures standing. A phase that does not
 toggle at all still fails the run.
 
+2.8 Tuning windows read before the tank settled
+-----------------------------------------------
+
+The f_low and f_high windows opened 15 ns after a 50 ns vtune ramp, while
+the amplitude loop needs about 60 ns and the varactor channel node about as
+long, and vtune moved at 18 V/us. At tt tune_down read 240.2 MHz and the
+drain peaked at 1.387 V on the ramp to 0.1 V. vtune now moves at 5 V/us
+(125 mV a reference period, no faster than a tuning loop), from vsearch to
+0.1 V and then to 1.0 V, and each end is read over 20 ns after 60 ns of
+settling. The schedule is written once in the deck as parameter expressions,
+which the post script evaluates with the same reader
+(``tools/lomeasure/deck.py``).
+
+2.9 A number printed that was not measured
+------------------------------------------
+
+When a phase never reached full swing, lo.lo_valid_ns printed the end of the
+record (1015 ns), and validity was judged out to the end of the run at
+vtune = 0.1 V, where the LO is out of band. Validity is now judged from en
+to the end of the hold at vsearch after the search, a phase that stops
+toggling before that point is never valid, and no figure is printed when
+no cycle qualifies.
+
+2.10 Operating point set by .ic on bistable nodes
+-------------------------------------------------
+
+The .ic on the latch ring and TSPC nodes (note 2.5) rescued ss_cold but not
+a point at 1.32 V and -40 C, where gmin and source stepping both failed.
+The lo deck now ramps vdd and vref from zero over 5 ns before en rises at
+10 ns, so the operating point is the all-off state and no bistable node
+decides it.
+
+2.11 Largest time step
+----------------------
+
+The step bench (``make step``) runs the VCO with its regulator, amplitude
+loop and buffers for 400 ns at tt at largest steps of 1, 2 and 3 ps. Read
+between 360 and 390 ns, the tank ran at 4.8631, 4.8590 and 4.8530 GHz, so
+2 ps moves the frequency by 4 MHz (0.08%) against 1 ps and 3 ps by 10 MHz.
+The lo bench keeps 2 ps. Read between 260 and 290 ns the three runs
+disagreed by up to 220 MHz, because the amplitude loop had not settled and
+each run took its own path there. A first run read at 160 to 190 ns showed
+the same scatter.
+
 3. Search logic
 ===============
 
@@ -176,6 +220,18 @@ An adc_bridge with a gap between its thresholds passes an edge through x,
 and 0 to x to 1 counts as two rising edges in Verilog. The wrapper maps x and
 z to 0 and the decks use equal thresholds.
 
+3.4 A divider that drops edges passed the search
+------------------------------------------------
+
+In a run at 1.08 V and 85 C outside the locked corners every window counted
+between 16 and 30, so all three bits were cleared, done rose with code 000
+and fail stayed low while the LO ran at 1.34 to 1.46 GHz. The alive count of
+16 could not tell a chain that skips edges from a slow VCO. Only a window
+that counts 26 to 37, the counts that some code can give at some corner
+(4.16 to 5.92 GHz), now toggles the acknowledge, so any other count fails the
+step at no extra search time. The first window also opens 300 ns after en,
+the start-up limit of the specification, instead of 350 ns.
+
 4. Buffers and divider
 ======================
 
@@ -202,3 +258,48 @@ draws its length mismatch once an instance. Retimed gating (each pulse
 gated by the clock half in which its 50% phase is steady) gave 0.1 degree
 at tt nominal, but 27.4% duty and 5.8 mW, and still failed at ss. Not
 fixed yet.
+
+5. Drawn core
+=============
+
+5.1 Devices drawn empty
+-----------------------
+
+The first layout run gave MOS cells that held only two strips of guard
+ring. The drawing script had defined procedures named ``port`` and
+``place``, and the kit's device generators call Magic's own ``port``
+command, so they stopped part way. Every procedure of the script now has a
+``draw_`` prefix.
+
+5.2 Varactor coupler too large for the generator
+------------------------------------------------
+
+LVS found the 36.5 um varactor couplers at 900 um^2 instead of 1332 um^2,
+because the kit's cap_cmim generator draws at most 30 um a side. Each
+coupler is drawn as four 18.25 um quarters on one Metal5 plate, which LVS
+merges into the schematic's device.
+
+5.3 Poly resistors not seen as devices
+--------------------------------------
+
+Magic writes rppd without the EXTBlock layer, so the LVS extraction found no
+resistor. ``layout/extblock.py`` adds EXTBlock over every PolyRes body after
+Magic writes the GDS, 0.2 um wider and 0.61 um longer at each head, as the
+kit's own rppd cell draws it.
+
+5.4 Finger-by-finger extraction
+-------------------------------
+
+Magic extracts each finger of the kit's MOS generator as its own device, 184
+devices for the core's 12, which would have doubled the device count and run
+time of the whole-circuit bench. ``tools/merge_fingers.py`` joins fingers
+with the same terminals and length, with drain and source taken in either
+order, and the sign-off configurations simulate that netlist.
+
+5.5 Space beside a wide Metal1 plate
+------------------------------------
+
+The kit's DRC deck passed the core, but the project's own rule script
+(``tools/rules.py``) found the Metal1 plate that ties each dummy's fingers
+0.185 um from its guard ring over a 1.22 um run, under the 0.22 um that a
+line wider than 0.3 um needs. The plate now joins the ring.
