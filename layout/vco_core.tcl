@@ -364,6 +364,23 @@ foreach sign {-1 1} side {p n} other {n p} {
         [expr {max($fx, $fx - $sign * 2.0)}] [expr {$gy + 1.25}]
 }
 
+# vss in metal: source and varactor bias resistors, fixed capacitors, on an
+# M2 line under the core and up both outer edges
+set vss_y   -48.0
+set vss_x   [expr {$outer_in + $cell_var + 2.0}]
+draw_rect m2 [expr {-$vss_x - 0.25}] [expr {$vss_y - 0.25}] [expr {$vss_x + 0.25}] [expr {$vss_y + 0.25}]
+foreach sign {-1 1} {
+    set xc [expr {$sign * ($rs_x + ($rs_w + 1.12) / 2)}]
+    draw_rect m2 [expr {$xc - 0.25}] $vss_y [expr {$xc + 0.25}] [expr {$rs_y + 0.935}]
+    set xc [expr {$sign * ($outer_in + $var_x / 2 - 1.5)}]
+    draw_rect m2 [expr {$xc - 0.25}] $vss_y [expr {$xc + 0.25}] [expr {$rv_y + 0.935}]
+    set gy [expr {$col_y + $cell_var + 1.5}]
+    set fx [expr {$sign * ($outer_in + $cell_gate + 1.5 + $cell_fixed + 1.5)}]
+    draw_rect m2 [expr {min($fx, $sign * $vss_x)}] [expr {$gy + 0.75}] \
+        [expr {max($fx, $sign * $vss_x)}] [expr {$gy + 1.25}]
+    draw_rect m2 [expr {$sign * $vss_x - 0.25}] $vss_y [expr {$sign * $vss_x + 0.25}] [expr {$gy + 1.25}]
+}
+
 # vbias line between the gate bias resistors
 draw_rect m3 [expr {-$rg_x - 0.25}] [expr {$vbias_y - 0.25}] [expr {$rg_x + 0.25}] [expr {$vbias_y + 0.25}]
 
