@@ -15,7 +15,8 @@ F_LOW = 4.80e9
 F_HIGH = 5.00e9
 F_LAND_TOP = 5.04e9         # 4.96 GHz plus one code step
 SWING = 0.4                 # single-ended tank peak, V
-V_DESIGN = 0.8              # gates and drains at start-up
+V_DRAIN = 0.8               # tank common mode, vreg
+NEED_RATIO = 2.5
 F_AC = 1e9
 VTUNE_LOW = 0.1
 VTUNE_HIGH = 1.0
@@ -51,23 +52,108 @@ root = os.getcwd()
 folder = env("SIGNOFF_DIR")
 header = open(env("SIGNOFF_HEADER")).read()
 netlist = open(env("SIGNOFF_NETLIST")).read()
+
+# Sizes come from the schematic, because the drawn core's netlist names its
+# devices after the layout. The tank's loss comes from the simulated netlist.
+schematic = open(os.path.join(root, "circuits", "vco_core.spice")).read()
 vdd = float(env("SIGNOFF_VDD"))
 vsearch = read_param(os.path.join(root, "benches", "design.param"), "vsearch")
 
-_, _, pair = tank.instance(netlist, "vco_core", "xm_p")
+_, _, pair = tank.instance(schematic, "vco_core", "xm_p")
 fingers = int(tank.spice_number(pair["ng"]))
 finger_width = tank.spice_number(pair["w"]) / fingers
 length = tank.spice_number(pair["l"])
 
-_, source_model, source = tank.instance(netlist, "vco_core", "xrs_p")
+_, source_model, source = tank.instance(schematic, "vco_core", "xrs_p")
 
-_, _, coupler = tank.instance(netlist, "vco_core", "xcv_p")
-_, _, varactor = tank.instance(netlist, "vco_core", "xmv_p")
+_, _, coupler = tank.instance(schematic, "vco_core", "xcv_p")
+_, _, varactor = tank.instance(schematic, "vco_core", "xmv_p")
 
-inductor_text = open(os.path.join(root, "circuits", "tank_inductor.spice")).read()
+inductor_path = os.path.join(root, "circuits", "tank_inductor.spice")
+buffer_path = os.path.join(root, "circuits", "vco_buffer.spice")
+loop_path = os.path.join(root, "circuits", "amp_loop.spice")
+inductor_text = open(inductor_path).read()
 inductance = 2 * tank.element_value(inductor_text, "tank_inductor", "l_p")
 resistance = 2 * tank.element_value(inductor_text, "tank_inductor", "r_p")
-rp_low = tank.parallel_resistance(inductance, resistance, F_LOW)
+rp_inductor = tank.parallel_resistance(inductance, resistance, F_LOW)
+
+# ------------------------------------------------------------------------------
+# Start-up bias
+# ------------------------------------------------------------------------------
+
+# vbias while en is low, with the rail still discharged. The tank starts
+# from this value, because the detector and its replica draw from vreg and
+# hold the integrator still until the rail is up.
+deck = header + """
+.include %s
+xamp vdd 0 en vref vreg tank_p tank_n vbias amp_loop
+vdd vdd 0 %g
+ven en 0 0
+vref vref 0 0.8
+vreg vreg 0 0
+vtp tank_p 0 0
+vtn tank_n 0 0
+.control
+op
+echo "start $&v(vbias)"
+.endc
+.end
+""" % (loop_path, vdd)
+v_start = spice.run(deck, folder, "start", "start")[0][0]
+if not 0.3 < v_start < vdd:
+    raise SystemExit("lut: start-up bias %g V out of range" % v_start)
+
+# ------------------------------------------------------------------------------
+# Whole-tank loss
+# ------------------------------------------------------------------------------
+
+# Differential admittance at the lower band edge with the pair held off, so
+# inductor, varactor and bank bias resistors, gate resistors and buffer
+# inputs all count. The pair's own output conductance is added below.
+states = [(code, vt) for code in (0, 7)
+          for vt in (VTUNE_LOW, vsearch, VTUNE_HIGH)]
+deck = header + netlist + """
+.include %s
+.include %s
+xind  tank_p tank_n vreg tank_inductor
+xcore tank_p tank_n vbias vtune c2 c1 c0 cb2 cb1 cb0 0 vco_core
+xbp   tank_p out_p vdd 0 vco_buffer
+xbn   tank_n out_n vdd 0 vco_buffer
+vdd   vdd   0 %g
+vreg  vreg  0 0.8
+vbias vbias 0 0
+vtune vtune 0 0.5
+vc2   c2  0 0
+vc1   c1  0 0
+vc0   c0  0 0
+vcb2  cb2 0 %g
+vcb1  cb1 0 %g
+vcb0  cb0 0 %g
+idrive tank_n tank_p dc 0 ac 1
+.control
+""" % (inductor_path, buffer_path, vdd, vdd, vdd, vdd)
+for code, vt in states:
+    on = vdd if code else 0
+    off = 0 if code else vdd
+    deck += """alter vc2 dc = %g
+alter vc1 dc = %g
+alter vc0 dc = %g
+alter vcb2 dc = %g
+alter vcb1 dc = %g
+alter vcb0 dc = %g
+alter vtune dc = %g
+ac lin 1 %g %g
+let gd = real(1/(v(tank_p)-v(tank_n)))
+echo "tank %d %g $&gd"
+""" % (on, on, on, off, off, off, vt, F_LOW, F_LOW, code, vt)
+deck += ".endc\n.end\n"
+tank_rows = spice.run(deck, folder, "tank", "tank")
+if len(tank_rows) != len(states):
+    raise SystemExit("lut: tank sweep incomplete")
+worst_tank = max(tank_rows, key=lambda row: row[2])
+if worst_tank[2] <= 0:
+    raise SystemExit("lut: tank conductance not positive")
+rp_low = 1 / worst_tank[2]
 
 # ------------------------------------------------------------------------------
 # One finger, DC
@@ -75,18 +161,18 @@ rp_low = tank.parallel_resistance(inductance, resistance, F_LOW)
 
 finger = "xm d g 0 0 sg13_lv_nmos w=%g l=%g ng=1\n" % (finger_width, length)
 sweeps = {}
-for tag, vds in (("lo", V_DESIGN - 0.02), ("mid", V_DESIGN),
-                 ("hi", V_DESIGN + 0.02)):
+for tag, vds in (("lo", V_DRAIN - 0.02), ("mid", V_DRAIN),
+                 ("hi", V_DRAIN + 0.02)):
     deck = header + finger + """
 vd d 0 %g
 vg g 0 %g
 .control
-dc vg 0.2 1.0 0.01
+dc vg 0.2 1.2 0.005
 let id = -i(vd)
 wrdata finger_%s.txt id
 .endc
 .end
-""" % (vds, V_DESIGN, tag)
+""" % (vds, V_DRAIN, tag)
     spice.run(deck, folder, "finger_" + tag)
     sweeps[tag] = spice.read_columns(os.path.join(folder, "finger_%s.txt" % tag),
                                      2)
@@ -100,8 +186,8 @@ for k in range(1, len(vgs) - 1):
     if ids[k] <= 0:
         raise SystemExit("lut: no drain current at Vgs = %g" % vgs[k])
     table.append((vgs[k], ids[k], gm, go))
-design = min(table, key=lambda row: abs(row[0] - V_DESIGN))
-if abs(design[0] - V_DESIGN) > 1e-6:
+design = min(table, key=lambda row: abs(row[0] - v_start))
+if abs(design[0] - v_start) > 0.003:
     raise SystemExit("lut: sweep misses the design point")
 _, id_finger, gm_finger, go_finger = design
 
@@ -132,8 +218,8 @@ foreach vdv %g %g
 end
 .endc
 .end
-""" % (V_DESIGN, V_DESIGN, V_DESIGN - 0.01, V_DESIGN + 0.01, V_DESIGN,
-       V_DESIGN - 0.02, V_DESIGN + 0.02)
+""" % (V_DRAIN, v_start, v_start - 0.01, v_start + 0.01, v_start,
+       V_DRAIN - 0.02, V_DRAIN + 0.02)
 gate_rows = spice.run(deck, folder, "stage", "stage_g")
 drain_rows = spice.run(deck, folder, "stage", "stage_d")
 if len(gate_rows) != 2 or len(drain_rows) != 2:
@@ -144,6 +230,39 @@ id_stage = (drain_current(gate_rows[0]) + drain_current(gate_rows[1])) / 2
 source_v = (gate_rows[0][1] + gate_rows[1][1]) / 2
 if gm_stage <= 0 or id_stage <= 0:
     raise SystemExit("lut: degenerated stage has no gain")
+
+# Least gate bias that meets the ratio, for sizing the start-up replica
+scan_points = [round(0.5 + 0.01 * k, 3) for k in range(61)]
+deck = header + stage + """
+vd d 0 %g
+vg g 0 0.8
+.control
+foreach vgv %s
+  alter vg dc = $vgv
+  foreach vdv %g %g
+    alter vd dc = $vdv
+    op
+    echo "scan $vgv $vdv $&i(vd)"
+  end
+end
+.endc
+.end
+""" % (V_DRAIN, " ".join("%g" % v for v in scan_points), V_DRAIN - 0.02,
+       V_DRAIN + 0.02)
+scan_rows = spice.run(deck, folder, "scan", "scan")
+if len(scan_rows) != 2 * len(scan_points):
+    raise SystemExit("lut: stage scan incomplete")
+scan_mid = [-(scan_rows[2 * k][2] + scan_rows[2 * k + 1][2]) / 2
+            for k in range(len(scan_points))]
+v_needed = None
+for k in range(1, len(scan_points) - 1):
+    gm_k = (scan_mid[k + 1] - scan_mid[k - 1]) / (scan_points[k + 1]
+                                                   - scan_points[k - 1])
+    go_k = (scan_rows[2 * k][2] - scan_rows[2 * k + 1][2]) / 0.04
+    if gm_k >= NEED_RATIO * (2 / rp_low + go_k):
+        v_needed = scan_points[k]
+        break
+
 
 # ------------------------------------------------------------------------------
 # One finger, capacitances
@@ -162,7 +281,7 @@ let idr = imag(i(vd))/w
 echo "cap $&ig $&idr"
 .endc
 .end
-""" % (V_DESIGN, drain_ac, V_DESIGN, gate_ac, F_AC, F_AC, F_AC)
+""" % (V_DRAIN, drain_ac, v_start, gate_ac, F_AC, F_AC, F_AC)
     caps[tag] = spice.run(deck, folder, "cap_" + tag, "cap")[0]
 
 # source currents flow from + through the source, so a charging node reads -
@@ -245,7 +364,7 @@ let cb = -imag(i(vin))/(2*pi*5e9)
 echo "buffer $&cb"
 .endc
 .end
-""" % (os.path.join(root, "circuits", "vco_buffer.spice"), vdd, V_DESIGN)
+""" % (os.path.join(root, "circuits", "vco_buffer.spice"), vdd, V_DRAIN)
 buffer_cap = spice.run(deck, folder, "buffer", "buffer")[0][0]
 
 # ------------------------------------------------------------------------------
@@ -283,7 +402,16 @@ with open(os.path.join(folder, "lut_table.csv"), "w", newline="") as handle:
                          "%.4f" % (g / i), "%.4f" % (o / i)])
 
 print("fingers = %d" % fingers)
+print("rp_inductor_ohm = %.1f" % rp_inductor)
 print("rp_ohm = %.1f" % rp_low)
+print("rp_code = %d" % worst_tank[0])
+print("rp_vtune_v = %.2f" % worst_tank[1])
+print("vstart_v = %.4f" % v_start)
+if v_needed is None:
+    print("lut: no gate bias up to %g V meets the ratio" % scan_points[-1],
+          file=sys.stderr)
+else:
+    print("vstart_needed_v = %.3f" % v_needed)
 print("gm_id = %.3f" % (gm_finger / id_finger))
 print("gm_ms = %.3f" % (gm * 1e3))
 print("go_ms = %.4f" % (go * 1e3))

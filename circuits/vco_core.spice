@@ -35,12 +35,14 @@ xrg_n   gate_n  vbias   vss rppd w=0.5u l=28u
 
 * Channel side held at vss through rppd, so vreg does not move the C-V.
 * The 2 pF couplers scale 145..720 fF of device C to about 135..530 fF.
+* 5 kohm puts the channel node's corner near 12 MHz, so vreg ripple at 1 MHz
+* does not reach the C-V, for about 3% more tank loss than 20 kohm.
 xcv_p   tank_p  var_p   cap_cmim w=36.5u l=36.5u
 xcv_n   tank_n  var_n   cap_cmim w=36.5u l=36.5u
 xmv_p   var_p   vtune   var_p vss sg13_lv_nmos w=120u l=0.4u ng=48
 xmv_n   var_n   vtune   var_n vss sg13_lv_nmos w=120u l=0.4u ng=48
-xrv_p   var_p   vss     vss rppd w=0.5u l=38u
-xrv_n   var_n   vss     vss rppd w=0.5u l=38u
+xrv_p   var_p   vss     vss rppd w=0.5u l=9.5u
+xrv_n   var_n   vss     vss rppd w=0.5u l=9.5u
 
 * ------------------------------------------------------------------------------
 * Binary bank

@@ -4,6 +4,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -111,6 +112,70 @@ class KnownSignal(unittest.TestCase):
 
 
 # ------------------------------------------------------------------------------
+# Least swing
+# ------------------------------------------------------------------------------
+
+def dipped_sine(dips, stop=400e-9, level=0.44):
+    """Differential sine of single-ended swing `level` with linear dips.
+
+    Each dip is (centre, depth, width): the swing falls by depth at centre
+    and recovers over width either side.
+    """
+    time, signal = [], []
+    for k in range(int(stop / SAMPLE) + 1):
+        t = k * SAMPLE
+        swing = level
+        for centre, depth, width in dips:
+            swing -= depth * max(0.0, 1 - abs(t - centre) / width)
+        time.append(t)
+        signal.append(2 * swing * math.sin(2 * math.pi * FREQUENCY * t + 0.3))
+    return time, signal
+
+
+def least(time, signal, start=50e-9, stop=390e-9):
+    times, peaks = envelope.cycle_peaks(time, signal)
+    return envelope.least_swing(times, peaks, start, stop, 0.25e-9)
+
+
+class LeastSwing(unittest.TestCase):
+
+    def test_dip_depth_and_time(self):
+        swing, when = least(*dipped_sine([(200e-9, 0.12, 20e-9)]))
+        self.assertAlmostEqual(swing, 0.32, delta=0.003)
+        self.assertAlmostEqual(when, 200e-9, delta=0.5e-9)
+
+    def test_deeper_dip_wins_in_either_order(self):
+        for dips in ([(120e-9, 0.05, 10e-9), (280e-9, 0.15, 10e-9)],
+                     [(120e-9, 0.15, 10e-9), (280e-9, 0.05, 10e-9)]):
+            swing, when = least(*dipped_sine(dips))
+            self.assertAlmostEqual(swing, 0.29, delta=0.003)
+            deeper = max(dips, key=lambda dip: dip[1])[0]
+            self.assertAlmostEqual(when, deeper, delta=0.5e-9)
+
+    def test_dip_before_the_window_is_ignored(self):
+        swing, _ = least(*dipped_sine([(20e-9, 0.3, 5e-9)]))
+        self.assertAlmostEqual(swing, 0.44, delta=0.003)
+
+    def test_stopped_tank_reads_zero(self):
+        time, signal = dipped_sine([])
+        signal = [0.0 if 150e-9 <= t <= 170e-9 else v for t, v in zip(time, signal)]
+        swing, when = least(time, signal)
+        self.assertEqual(swing, 0.0)
+        self.assertAlmostEqual(when, 150e-9, delta=0.5e-9)
+
+    def test_tank_stopping_at_the_end_reads_zero(self):
+        time, signal = dipped_sine([])
+        signal = [0.0 if t > 300e-9 else v for t, v in zip(time, signal)]
+        self.assertEqual(least(time, signal)[0], 0.0)
+
+    def test_window_of_one_period_fails(self):
+        time, signal = dipped_sine([])
+        times, peaks = envelope.cycle_peaks(time, signal)
+        with self.assertRaises(envelope.MeasureError):
+            envelope.least_swing(times, peaks, 100e-9, 100.3e-9, 0.25e-9)
+
+
+# ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 
@@ -169,6 +234,47 @@ class BadInput(unittest.TestCase):
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         self.assertAlmostEqual(float(figures["overshoot_pct"]), 15.0, delta=1.5)
         self.assertAlmostEqual(float(figures["swing_v"]), 0.40, delta=0.002)
+
+
+    def test_post_scripts_fail_without_signoff_dir(self):
+        env = dict(os.environ)
+        env.pop("SIGNOFF_DIR", None)
+        for script in ("amp.py", "disturb.py"):
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", script)],
+                                    env=env, cwd=self.folder.name, capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0, script)
+            self.assertEqual(result.stdout, "", script)
+
+    def run_disturb(self):
+        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "disturb.py")],
+                              env=dict(os.environ, SIGNOFF_DIR=self.folder.name),
+                              capture_output=True, text=True)
+
+    def test_disturb_reads_a_case(self):
+        time, signal = dipped_sine([(400e-9, 0.10, 20e-9), (700e-9, 0.20, 20e-9)], stop=920e-9)
+        write_case(self.path("tank.txt"), time, signal)
+        result = self.run_disturb()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["swing_min_v"]), 0.24, delta=0.003)
+        self.assertAlmostEqual(float(figures["swing_min_ns"]), 700, delta=1)
+        self.assertAlmostEqual(float(figures["swing_settled_v"]), 0.44, delta=0.003)
+
+    def test_disturb_fails_on_a_short_record(self):
+        time, signal = dipped_sine([], stop=600e-9)
+        write_case(self.path("tank.txt"), time, signal)
+        result = self.run_disturb()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("swing_min_v", result.stdout)
+
+    def test_disturb_fails_on_a_garbled_file(self):
+        shutil.copy(os.path.join(ROOT, "tests", "cases", "disturb_garbled.txt"), self.path("tank.txt"))
+        result = self.run_disturb()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("swing_min_v", result.stdout)
+
+    def test_disturb_fails_without_data(self):
+        self.assertNotEqual(self.run_disturb().returncode, 0)
 
 
 if __name__ == "__main__":

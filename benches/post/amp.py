@@ -14,7 +14,10 @@ WINDOW = 40e-9
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("amp.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
     try:
         time, (difference, reference) = envelope.read_columns(os.path.join(folder, "tank.txt"), 2, min_rows=1000)
         t_step = envelope.step_time(time, reference)

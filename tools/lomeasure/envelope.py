@@ -116,3 +116,27 @@ def step_response(times, envelope, t_step, window):
     excursion = max(sign * (v - after) for v in following)
     overshoot = max(excursion, 0.0) / abs(step) * 100.0
     return before, after, overshoot
+
+
+# ------------------------------------------------------------------------------
+# Least swing
+# ------------------------------------------------------------------------------
+
+def least_swing(times, peaks, start, stop, longest_period):
+    """Least single-ended swing between start and stop, and its time.
+
+    The peaks are differential, so each is halved. A gap between cycles
+    longer than `longest_period`, or at either end of the window, means the
+    tank stopped there, and the swing reads 0 at the start of the gap.
+    """
+    if stop - start < 2 * longest_period:
+        raise MeasureError("window shorter than two periods")
+    inside = [(t, v) for t, v in zip(times, peaks) if start <= t <= stop]
+    if len(inside) < 2:
+        raise MeasureError("fewer than two cycles in the window")
+    edges = [start] + [t for t, _ in inside] + [stop]
+    for earlier, later in zip(edges, edges[1:]):
+        if later - earlier > longest_period:
+            return 0.0, earlier
+    time, value = min(inside, key=lambda pair: pair[1])
+    return value / 2, time
