@@ -48,13 +48,15 @@ alogic  [div16_d ref_d en_d]
 aout    [fail_d done_d count_en_d code2_d code1_d code0_d]
 +       [fail_l done_l count_en_l code2 code1 code0] to_analog
 
-* bank drivers: code on the switch gates, its complement on the plates
+* bank drivers: code on the switch gates, its complement on the plates.
+* The plate drivers run from vreg, so an off unit's plates sit at the tank's
+* common mode and vdd does not reach the tank through their junctions.
 xdrv2   bank2 code2 vdd vss sg13g2_buf_2
 xdrv1   bank1 code1 vdd vss sg13g2_buf_2
 xdrv0   bank0 code0 vdd vss sg13g2_buf_2
-xdrvb2  bankb2 code2 vdd vss sg13g2_inv_1
-xdrvb1  bankb1 code1 vdd vss sg13g2_inv_1
-xdrvb0  bankb0 code0 vdd vss sg13g2_inv_1
+xdrvb2  bankb2 code2 vreg vss sg13g2_inv_1
+xdrvb1  bankb1 code1 vreg vss sg13g2_inv_1
+xdrvb0  bankb0 code0 vreg vss sg13g2_inv_1
 xout_dn done done_l vdd vss sg13g2_buf_1
 xout_fl fail fail_l vdd vss sg13g2_buf_1
 xout_ce count_en count_en_l vdd vss sg13g2_buf_1
