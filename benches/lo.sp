@@ -73,7 +73,7 @@ save xlo.tank_p xlo.tank_n lo_i_p lo_q_p lo_i_n lo_q_n done fail code2 code1 cod
 * first 150 ns at tt the default of 7 changed the drain peak by 0.1 mV and
 * saved 7% of the steps.
 set xtrtol=7
-tran 10p $&t_stop 0 2p
+tran 10p $&t_stop 0 3p
 meas tran drain_peak_p max v(xlo.tank_p)
 meas tran drain_peak_n max v(xlo.tank_n)
 let drain_peak_v = max(drain_peak_p, drain_peak_n)

@@ -4,26 +4,34 @@ lerwick-lo quad bench
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+
+.param f_src   = 4.9g
+.param a_src   = 0.4
+.param t_ramp  = 0.2n
+.param t_clock = 0.4n
+
+* ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
 
-vbuf    vdd_buf  0      {vdd}
-vdiv    vdd_div  0      {vdd}
-vtspc   vdd_tspc 0      {vdd}
+* power-up from zero, the tank swing starts once the rails are up
+vbuf    vdd_buf  0      pwl(0 0 {t_ramp} {vdd})
+vdiv    vdd_div  0      pwl(0 0 {t_ramp} {vdd})
+vtspc   vdd_tspc 0      pwl(0 0 {t_ramp} {vdd})
 
 * count_en from the logic level through 1 kohm
-ven     en_src   0      {vdd}
+ven     en_src   0      pwl(0 0 {t_ramp} {vdd})
 xren    en_src   count_en 0      rppd   w=1u l=3.8u
 
 * ------------------------------------------------------------------------------
 * Tank-like source
 * ------------------------------------------------------------------------------
 
-* 0.8 V +- 0.4 V behind 300 ohm, the single-ended RP/2 of the tank
-.param f_src = 4.9g
-
-vsrc_p  src_p    0      sin(0.8 0.4 {f_src} 0 0 0)
-vsrc_n  src_n    0      sin(0.8 0.4 {f_src} 0 0 180)
+* 0.8 V DC behind 300 ohm, the single-ended RP/2 of the tank
+vsrc_p  src_p    0      sin(0.8 {a_src} {f_src} {t_clock} 0 0)
+vsrc_n  src_n    0      sin(0.8 {a_src} {f_src} {t_clock} 0 180)
 xrsrc_p src_p    tank_p 0      rppd   w=4u l=4.3u
 xrsrc_n src_n    tank_n 0      rppd   w=4u l=4.3u
 
@@ -60,23 +68,6 @@ cw_ce   count_en 0      5f
 cw_d16  div16    0      3f
 
 * ------------------------------------------------------------------------------
-* Initial state
-* ------------------------------------------------------------------------------
-
-* Both clocks start at the buffer trip point, where the two latches are half
-* open and the only DC solution of the ring is its metastable midpoint. With
-* mismatch that point is often not found, and the fallback transient op can
-* hang or leave the ring metastable. The latch and TSPC nodes are therefore
-* set to one valid state.
-.ic v(xdiv.a)=0            v(xdiv.ab)={vdd}
-.ic v(xdiv.b)=0            v(xdiv.bb)={vdd}
-
-* q0 starts low, so stage 1 and 2 clocks are low and stage 3 clock is high
-.ic v(xtspc.t1)={vdd}      v(xtspc.xdiv1.x)=0     v(xtspc.xdiv1.y)={vdd}
-.ic v(xtspc.t2)=0          v(xtspc.xdiv2.x)={vdd} v(xtspc.xdiv2.y)={vdd}
-.ic v(xtspc.t3)={vdd}      v(xtspc.xdiv3.x)=0     v(xtspc.xdiv3.y)=0
-
-* ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
@@ -84,20 +75,23 @@ cw_d16  div16    0      3f
 set num_threads=1
 save v(lo_i_p) v(lo_q_p) v(lo_i_n) v(lo_q_n) v(div16) v(vdd_div) i(vbuf) i(vdiv) i(vtspc)
 
-* The self-bias of the buffers settles with 1.2 ns, so 8 ns leaves it well
-* settled. The 16 ns window still holds four div16 periods.
-tran 1p 24n 8n 1p
+* The buffer self-bias settles within about 1.5 ns of the first tank cycle.
+* The TSPC starts from power-up with no preset state, so the 10 ns window
+* leaves room for at least two div16 periods after it starts.
+tran 2p 13n 3n 2p
 
-meas tran vsupply avg v(vdd_div) from=8n to=24n
-meas tran ibuf    avg i(vbuf)    from=8n to=24n
-meas tran idiv    avg i(vdiv)    from=8n to=24n
-meas tran itspc   avg i(vtspc)   from=8n to=24n
+meas tran vsupply avg v(vdd_div) from=3n to=13n
+meas tran ibuf    avg i(vbuf)    from=3n to=13n
+meas tran idiv    avg i(vdiv)    from=3n to=13n
+meas tran itspc   avg i(vtspc)   from=3n to=13n
 let buffer_mw = -1e3 * vsupply * ibuf
 let div_mw    = -1e3 * vsupply * idiv
 let tspc_mw   = -1e3 * vsupply * itspc
+let chain_mw  = buffer_mw + div_mw + tspc_mw
 echo "buffer_power_mw = $&buffer_mw"
 echo "div_power_mw = $&div_mw"
 echo "tspc_power_mw = $&tspc_mw"
+echo "chain_power_mw = $&chain_mw"
 
 set wr_singlescale
 set wr_vecnames

@@ -289,5 +289,65 @@ class PostScriptTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
 
 
+# ------------------------------------------------------------------------------
+# Toggle post script
+# ------------------------------------------------------------------------------
+
+class TogglePostTest(unittest.TestCase):
+
+    # 4.9 GHz source, so the LO at 2.45 GHz and div16 at 306.25 MHz divide right
+    def run_post(self, lo_ratio=1, div16_ratio=8, folder_set=True, record=True):
+        time, waves = four_phases(cycles=40)
+        waves = {"lo_i_p": [pulse(moment / lo_ratio, 100e-12, 0.25) for moment in time],
+                 "div16": divided(time, div16_ratio)}
+        with tempfile.TemporaryDirectory() as folder:
+            if record:
+                write_file(os.path.join(folder, "toggle_waves.txt"), time, waves)
+            with open(os.path.join(folder, "run.sp"), "w") as handle:
+                handle.write("toggle bench\n.param f_src = 4.9g\n.end\n")
+            environment = dict(os.environ, SIGNOFF_VDD=str(VDD))
+            if folder_set:
+                environment["SIGNOFF_DIR"] = folder
+            else:
+                environment.pop("SIGNOFF_DIR", None)
+            return subprocess.run(
+                [sys.executable, os.path.join(ROOT, "benches", "post", "toggle.py")],
+                env=environment, capture_output=True, text=True, check=False)
+
+    def test_right_division_passes(self):
+        result = self.run_post()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertLess(float(figures["div16_ratio_error_pct"]), 0.5)
+        self.assertLess(float(figures["lo_i_p_ratio_error_pct"]), 0.5)
+
+    def test_div16_off_by_two_fails(self):
+        result = self.run_post(div16_ratio=4)
+        self.assertNotEqual(result.returncode, 0)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["div16_ratio_error_pct"]), 100.0, delta=1.0)
+
+    def test_slow_lo_fails(self):
+        result = self.run_post(lo_ratio=2)
+        self.assertNotEqual(result.returncode, 0)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["lo_i_p_ratio_error_pct"]), 50.0, delta=1.0)
+
+    def test_missing_folder_fails(self):
+        result = self.run_post(folder_set=False)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("SIGNOFF_DIR", result.stderr)
+
+    def test_missing_record_fails(self):
+        result = self.run_post(record=False)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("toggle_waves", result.stderr)
+
+    def test_div16_with_one_edge_fails(self):
+        result = self.run_post(div16_ratio=200)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("div16", result.stderr)
+
+
 if __name__ == "__main__":
     unittest.main()

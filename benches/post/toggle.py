@@ -1,0 +1,60 @@
+# ==============================================================================
+# toggle.py    Division ratios of the toggle bench
+# ==============================================================================
+
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", ".."))
+sys.path.insert(0, HERE)
+
+from tools.lomeasure import edges  # noqa: E402
+from quad import PostError, source_frequency  # noqa: E402
+
+RATIO_TOLERANCE = 0.01
+
+
+def measure(folder, vdd):
+    f_src = source_frequency(os.path.join(folder, "run.sp"))
+    time, waves = edges.read_waves(os.path.join(folder, "toggle_waves.txt"))
+    level = vdd / 2
+
+    figures = {}
+    for name, ratio in (("lo_i_p", 2), ("div16", 16)):
+        if name not in waves:
+            raise PostError(f"{name} missing")
+        try:
+            measured = edges.frequency(time, waves[name], level)
+        except edges.WaveError as error:
+            raise PostError(f"{name}: {error}") from error
+        figures[f"{name}_ratio_error_pct"] = 100.0 * edges.ratio_error(measured, f_src / ratio)
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not folder or not supply:
+        print("SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 1
+
+    try:
+        figures = measure(folder, float(supply))
+    except (ValueError, PostError) as error:
+        print(f"toggle: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+    # print first so the row shows the figure, then fail the run
+    wrong = [name for name, value in figures.items() if value > 100.0 * RATIO_TOLERANCE]
+    if wrong:
+        print(f"toggle: division is wrong ({', '.join(wrong)})", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
