@@ -77,6 +77,56 @@ bench now shorts the tank through a 0 V source read by a noiseless
 transresistance and gave 1.44e-22 A^2/Hz at the start-up bias of the bare
 pair (tt).
 
+1.6 Amplitude characteristic nearly flat at the set point
+---------------------------------------------------------
+
+The core was driven by a 5 GHz sine of fixed amplitude on both tank nodes
+at a fixed vbias (tt, code 4, vtune 0.5 V), and the in-phase node current
+gave the pair's large-signal conductance against the amplitude. With 28
+fingers at 56 ohm the loop settles at vbias 0.61 V, where the small-signal
+Gm is only 1.17 times the loss and 0.88 times at 0.45 V of swing. The
+swing then moves by about 0.12 V for a 10% change of loss, and a bank
+switch that raises the loss by 20% leaves the tank below its start point.
+Larger gate couplers and 56 fingers raised the margin to 1.27 only. With
+56 fingers at 28 ohm the set point falls near threshold, and the
+conductance rises with the amplitude there (a fold). Not fixed.
+
+1.7 Whole-tank loss above the inductor's
+----------------------------------------
+
+An AC run of the whole tank at 4.80 GHz with the pair held off gave an RP
+of 464 to 475 ohm over the corners, against 590.6 ohm for the inductor
+alone (lut bench, schematic). The two buffer inputs take about 0.16 mS of
+the 2.1 mS differential loss, and the varactor bias resistors, now 5 kohm,
+about 0.06 mS. With 56 fingers at 56 ohm the degenerated Gm reaches about
+9.9 mS at a 1.1 V gate bias, short of the 11.5 mS that 2.5 times the loss
+needs. At the 0.5 V precharge that the pair really starts from, the ratio is
+0.83 at tt (lut bench, drawn core). Not fixed.
+
+1.8 Precharge lost to the power-up
+----------------------------------
+
+In a disturb run at tt with a replica-finger precharge, vdd ramped over
+10 ns and en rose at 15 ns, and the single replica finger (about 40 uA)
+charged the 2 pF on vbias to only 0.2 V before en. The tank then waited for
+the integrator until 140 ns. Four replica fingers (about 160 uA) and en
+20 ns after the ramp removed the wait. That precharge was not kept (note
+1.9).
+
+1.9 Integrator wound up during the rail ramp
+--------------------------------------------
+
+With the detector and replica drains moved to vreg, the replica follower
+(gate at vref) conducted before the detector (gates at vref/2) while vreg
+ramped, so the loop pushed vbias from the 0.71 V precharge to 0.88 V and the
+swing reached 0.67 V (drain 1.566 V, amp bench, tt). vbias then fell at
+about 1 mV/ns, because the transconductor's current is its gm times the
+error whatever its tail. In the disturb bench the swing followed each vtune
+and rail step with 0.6 V peaks and dips to 0.04 V, a relaxation cycle of the
+loop round the steep characteristic of note 1.6. The replica precharge and
+the drains on vreg were left out of the design, and the row swing_hold is
+open.
+
 2. Benches
 ==========
 
@@ -258,6 +308,71 @@ draws its length mismatch once an instance. Retimed gating (each pulse
 gated by the clock half in which its 50% phase is steady) gave 0.1 degree
 at tt nominal, but 27.4% duty and 5.8 mW, and still failed at ss. Not
 fixed yet.
+
+4.3 Power-up start of the quad bench
+------------------------------------
+
+The quad bench set the latch and TSPC nodes with .ic, so it never showed
+how the chain starts. The supplies now ramp from zero before the tank
+swing starts, and no node is set. The TSPC then needs several nanoseconds
+to start, and a 9 ns run at ff_cold held only one div16 edge. The window
+was therefore widened to 3 to 13 ns at a 2 ps step, which costs 15 to 19 s
+of CPU per sample.
+
+4.4 Common-mode lock of a clocked-inverter latch ring
+-----------------------------------------------------
+
+A differential latch whose write stage drives both nodes (tristate
+inverters on a shared clocked foot and head) copies equal inputs to equal
+outputs. A ring of two such latches powered up at tt with both master
+nodes between 0.69 and 1.16 V and both slave nodes below 0.34 V, and it
+stayed there. An off-centre hold pair broke the lock for some sizes, but a
+stronger PMOS write brought it back at tt. A stack that pulls q low only
+while q and qb are both high in the hold phase broke it only at 3 um, and
+that load slowed the ring to a division by about ten. The original latch,
+with its always-on keeper, started correctly from power-up at tt and
+ff_cold. Not kept.
+
+4.5 NMOS-clocked latch with cross-coupled PMOS loads
+----------------------------------------------------
+
+This latch cannot lock in common mode, but at tt it divided by four to
+six. Each write is gated by the previous latch's rising node, and that
+node is pulled up only by the PMOS loads after the write has overcome
+them. With 3 um NMOS and 1 um PMOS the rising node took about 120 ps,
+against a 102 ps half period. Feeding the next latch from the phase
+inverters gave fast edges but brought back the common-mode lock. Not
+kept.
+
+4.6 Self-biased inverters at ss_cold
+------------------------------------
+
+At ss and -40 C the NMOS carries about 3 uA/um at a gate voltage of
+0.54 V and 230 uA/um at 1.08 V. Both thresholds are near 0.6 V, so an
+inverter biased at its trip point is in subthreshold. In a buffer-only
+run at 5.6 GHz and 0.30 V peak, a fully AC-coupled tank stage swung only
+0.46 to 0.65 V. A self-biased second stage driven with 0.42 V peak swung
+0.32 to 0.77 V. A tank-side NMOS held at the 0.8 V tank level, with a
+self-biased PMOS, swung 0.02 to 0.94 V at the same point. Stages biased
+from the tank level through rppd swing rail to rail, but their output
+level then sets the clock duty, which was 30% at ss_cold and 48% at tt.
+Not fixed.
+
+4.7 Gate delay at ss_cold
+-------------------------
+
+An 11-stage ring of 1/2 um inverters gives 42 ps a stage at ss_cold and
+26.6 ps at tt. With sharp clocks from an inverter driver, a push-pull
+latch with about 18 fF per node wrote in 64 ps (falling) and 94 ps
+(rising) at ss_cold, and its phase inverter added 82 ps. Neither the
+original ring nor a lighter push-pull ring divided at ss_cold at 4.9 GHz,
+even from a valid start. A TSPC Johnson counter divided correctly at
+1 GHz at tt, but its outputs rose 110 ps after the clock, more than the
+102 ps half period at 4.9 GHz. Division at 5.6 GHz at ss_cold therefore
+needs fewer gate delays per half period than these static latches have.
+A sliced output stage (four gate and four driver slices) gave 9.22 degrees
+and 22.2 to 30.7% duty over 20 samples at tt (quad bench), at 23 s a
+sample. Not kept.
 
 5. Drawn core
 =============
