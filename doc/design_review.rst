@@ -25,8 +25,9 @@ built yet, the row stands in ``signoff/pending``.
        ss_hot, nothing limits the swing short of triode, so the drain peaks
        near 1.5 V against 1.32 V.
      - fatal
-     - Amplitude loop (amp_loop) on MIM-coupled gates, vbias starting at
-       vreg, rail soft start of about 100 ns.
+     - Amplitude loop (amp_loop) on MIM-coupled gates, vbias precharged to
+       0.5 V while en is low (design note 1.4), rail soft start of about
+       100 ns.
      - ``lo.drain_peak_v`` and ``lo.startup_ns`` at every corner,
        ``amp.overshoot_pct`` (amp bench)
    * - R2
@@ -63,7 +64,7 @@ built yet, the row stands in ``signoff/pending``.
      - serious
      - The benches start the tank from a seeded random current sized from
        ``.noise`` (kick bench). The logic raises fail and keeps done low
-       when a window counts fewer than 16 or when the div16 domain stops
+       when a window counts outside 26 to 37 or when the div16 domain stops
        acknowledging windows.
      - kick bench, ``lo.startup_ns``, the stuck-div16 cases of
        ``tests/rtl/tb_lo_search.sv``
@@ -76,8 +77,8 @@ built yet, the row stands in ``signoff/pending``.
    * - R7
      - The whole-circuit run at 1 ps steps exceeds the default time-out.
      - serious
-     - Largest step 2 ps, 60 minutes allowed on lo, faults aimed at short
-       benches, sampled rows with their corners.
+     - Largest step 3 ps (design note 2.11), 60 minutes allowed on lo,
+       faults aimed at short benches, sampled rows with their corners.
      - lo run time per corner in the README results table
    * - R8
      - A time-averaged C-V and the series-form inductance keep the model
@@ -99,7 +100,8 @@ built yet, the row stands in ``signoff/pending``.
      - minor
      - Toggle rate of 5.6 GHz budgeted at ss_hot and ss_cold with the full
        load.
-     - lo bench at the slow corners, toggle run of the quad bench
+     - own row ``toggle.div16_ratio_error_pct`` (toggle bench, 5.6 GHz,
+       every corner), open in ``signoff/pending``
    * - R11
      - Node capacitances computed with 2 nH instead of 2.02 nH were 1% high.
      - minor
