@@ -64,7 +64,7 @@ ikick xlo.tank_p xlo.tank_n dc 0 trrandom(2 40p 0 1.12u 0)
 * Run
 * ------------------------------------------------------------------------------
 
-.csparam t_stop       = {t_low_end}
+.csparam t_stop       = {t_low_end + 1n}
 .csparam t_search_end = {t_search_end}
 
 .control

@@ -48,7 +48,7 @@ def main():
     missing = [name for name in needed if name not in waves]
     if missing:
         fail("lo_wave.txt lacks %s" % ", ".join(missing))
-    if time[-1] < times["t_low_end"]:
+    if time[-1] < times["t_low_end"] - 1e-12:
         fail("record ends at %.1f ns, before the schedule" % (time[-1] * 1e9))
 
     differential = [p - n for p, n in zip(waves["tank_p"], waves["tank_n"])]
