@@ -236,8 +236,11 @@ decides it.
 The step bench (``make step``) runs the VCO with its regulator, amplitude
 loop and buffers for 400 ns at tt at largest steps of 1, 2 and 3 ps. Read
 between 360 and 390 ns, the tank ran at 4.8631, 4.8590 and 4.8530 GHz, so
-2 ps moves the frequency by 4 MHz (0.08%) against 1 ps and 3 ps by 10 MHz.
-The lo bench keeps 2 ps. Read between 260 and 290 ns the three runs
+2 ps moves the frequency by 4 MHz (0.08%) against 1 ps and 3 ps by 10 MHz
+(0.2%, low). The lo bench takes 3 ps, because the whole-circuit run with the
+slower vtune ramps of note 2.8 took 55 CPU-minutes at 2 ps (tt, schematic)
+against its 60-minute limit, and 47 at 3 ps (tt, drawn core). The tuning
+figures therefore read about 10 MHz low. Read between 260 and 290 ns the three runs
 disagreed by up to 220 MHz, because the amplitude loop had not settled and
 each run took its own path there. A first run read at 160 to 190 ns showed
 the same scatter.
