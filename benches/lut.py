@@ -71,6 +71,7 @@ _, _, varactor = tank.instance(schematic, "vco_core", "xmv_p")
 
 inductor_path = os.path.join(root, "circuits", "tank_inductor.spice")
 buffer_path = os.path.join(root, "circuits", "vco_buffer.spice")
+divider_path = os.path.join(root, "circuits", "div2_quad.spice")
 loop_path = os.path.join(root, "circuits", "amp_loop.spice")
 inductor_text = open(inductor_path).read()
 inductance = 2 * tank.element_value(inductor_text, "tank_inductor", "l_p")
@@ -115,10 +116,12 @@ states = [(code, vt) for code in (0, 7)
 deck = header + netlist + """
 .include %s
 .include %s
+.include %s
 xind  tank_p tank_n vreg tank_inductor
 xcore tank_p tank_n vbias vtune c2 c1 c0 cb2 cb1 cb0 0 vco_core
 xbp   tank_p out_p vdd 0 vco_buffer
 xbn   tank_n out_n vdd 0 vco_buffer
+xdiv  out_p out_n li lq lin lqn q0 q90 q180 q270 vdd 0 div2_quad
 vdd   vdd   0 %g
 vreg  vreg  0 0.8
 vbias vbias 0 0
@@ -131,7 +134,7 @@ vcb1  cb1 0 %g
 vcb0  cb0 0 %g
 idrive tank_n tank_p dc 0 ac 1
 .control
-""" % (inductor_path, buffer_path, vdd, vdd, vdd, vdd)
+""" % (inductor_path, buffer_path, divider_path, vdd, vdd, vdd, vdd)
 for code, vt in states:
     on = vdd if code else 0
     off = 0 if code else vdd
@@ -353,18 +356,25 @@ def branch_at(vt):
 # Buffer input
 # ------------------------------------------------------------------------------
 
+# The buffer drives the divider's clock pairs, so the tank node sees both.
+# One tank node carries the AC drive, the other sits at its DC level.
 deck = header + """
 .include %s
-xb in out vdd 0 vco_buffer
+.include %s
+xbp in clk_p vdd 0 vco_buffer
+xbn ref clk_n vdd 0 vco_buffer
+xdiv clk_p clk_n li lq lin lqn q0 q90 q180 q270 vdd 0 div2_quad
 vdd vdd 0 %g
 vin in 0 dc %g ac 1
+vref ref 0 dc %g
 .control
 ac lin 1 5e9 5e9
 let cb = -imag(i(vin))/(2*pi*5e9)
 echo "buffer $&cb"
 .endc
 .end
-""" % (os.path.join(root, "circuits", "vco_buffer.spice"), vdd, V_DRAIN)
+""" % (os.path.join(root, "circuits", "vco_buffer.spice"),
+       os.path.join(root, "circuits", "div2_quad.spice"), vdd, V_DRAIN, V_DRAIN)
 buffer_cap = spice.run(deck, folder, "buffer", "buffer")[0][0]
 
 # ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 * ==============================================================================
-* div2_quad.spice    Static latch-ring divide-by-two with 25% gating
+* div2_quad.spice    CML divide-by-two with 25% CMOS gating
 * ==============================================================================
 
 .subckt div2_quad clk_p clk_n lo_i_p lo_q_p lo_i_n lo_q_n q0 q90 q180 q270 vdd vss
@@ -8,20 +8,19 @@
 * Latch ring
 * ------------------------------------------------------------------------------
 
-* master transparent on clk_p, slave on clk_n
-* the slave's inverted output closes the ring, so a and b run 90 degrees apart
-xmaster clk_p  clk_n  bb     b      a      ab     vdd    vss    div2_latch
-xslave  clk_n  clk_p  a      ab     b      bb     vdd    vss    div2_latch
+* master transparent while clk_p is high, slave while clk_n is high
+* the slave's inverted output closes the ring, so m and s run 90 degrees apart
+xmaster clk_p  clk_n  s_n    s_p    m_p    m_n    vdd    vss    div2_cml_latch
+xslave  clk_n  clk_p  m_p    m_n    s_p    s_n    vdd    vss    div2_cml_latch
 
 * ------------------------------------------------------------------------------
-* 50% phases
+* CML to CMOS
 * ------------------------------------------------------------------------------
 
-* each latch node carries exactly one inverter, so the ring stays symmetric
-xq0     ab     q0     vdd    vss    div2_phase_inv
-xq90    bb     q90    vdd    vss    div2_phase_inv
-xq180   a      q180   vdd    vss    div2_phase_inv
-xq270   b      q270   vdd    vss    div2_phase_inv
+xcv0    m_p    q0     vdd    vss    div2_level
+xcv90   s_p    q90    vdd    vss    div2_level
+xcv180  m_n    q180   vdd    vss    div2_level
+xcv270  s_n    q270   vdd    vss    div2_level
 
 * ------------------------------------------------------------------------------
 * 25% gating and drivers
@@ -37,46 +36,59 @@ xgq_n   q270   q180   lo_q_n vdd    vss    div2_gate
 .ends div2_quad
 
 * ------------------------------------------------------------------------------
-* Differential static latch
+* Tail-less CML latch
 * ------------------------------------------------------------------------------
 
-.subckt div2_latch clk clkb d db q qb vdd vss
+.subckt div2_cml_latch clk clkb d_p d_n q_p q_n vdd vss
 
-* clocked write stages, q follows d while clk is high
-* 2 um NMOS stacks overpower the 1 um keeper PMOS
-* 6 um PMOS stacks match the NMOS write delay, because the pulse width
-* of each LO phase is set by the rise of one latch node against the fall
-* of the next (about 1.1% duty per um at tt)
-xwn1    q      db     wn1    vss    sg13_lv_nmos w=2u   l=0.13u ng=1
-xwn2    wn1    clk    vss    vss    sg13_lv_nmos w=2u   l=0.13u ng=1
-xwp1    q      db     wp1    vdd    sg13_lv_pmos w=6u   l=0.13u ng=1
-xwp2    wp1    clkb   vdd    vdd    sg13_lv_pmos w=6u   l=0.13u ng=1
+* resistor loads
+* xrl_n is 1.3% longer, a few mV of offset, so that a run without mismatch
+* leaves the symmetric state at power-up instead of toggling in common mode.
+xrl_p   vdd    q_p    vss    rppd   w=1u   l=3.8u
+xrl_n   vdd    q_n    vss    rppd   w=1u   l=3.85u
 
-xwn3    qb     d      wn3    vss    sg13_lv_nmos w=2u   l=0.13u ng=1
-xwn4    wn3    clk    vss    vss    sg13_lv_nmos w=2u   l=0.13u ng=1
-xwp3    qb     d      wp3    vdd    sg13_lv_pmos w=6u   l=0.13u ng=1
-xwp4    wp3    clkb   vdd    vdd    sg13_lv_pmos w=6u   l=0.13u ng=1
+* sample pair, on while clk is high
+xs_p    q_n    d_p    tail_s vss    sg13_lv_nmos w=4u   l=0.13u ng=2
+xs_n    q_p    d_n    tail_s vss    sg13_lv_nmos w=4u   l=0.13u ng=2
+xcs     tail_s clk    vss    vss    sg13_lv_nmos w=6u   l=0.13u ng=3
 
-* keeper, always on
-* kept weak because every write must flip it within one clock half period
-xkn1    q      qb     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1
-xkp1    q      qb     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u ng=1
-xkn2    qb     q      vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1
-xkp2    qb     q      vdd    vdd    sg13_lv_pmos w=1u   l=0.13u ng=1
+* hold pair, on while clkb is high
+xh_p    q_n    q_p    tail_h vss    sg13_lv_nmos w=4u   l=0.13u ng=2
+xh_n    q_p    q_n    tail_h vss    sg13_lv_nmos w=4u   l=0.13u ng=2
+xch     tail_h clkb   vss    vss    sg13_lv_nmos w=6u   l=0.13u ng=3
 
-.ends div2_latch
+* xrl    1 kohm, about 0.4 V swing at ss and 1.08 V
+* xs, xh 4 um, about 25 uA/um at ss_cold with the tail near 0.2 V
+* xcs    6 um, keeps the tail low while the tank is at its 1.1 V peak
+
+.ends div2_cml_latch
 
 * ------------------------------------------------------------------------------
-* Phase inverter
+* CML to CMOS converter
 * ------------------------------------------------------------------------------
 
-.subckt div2_phase_inv in out vdd vss
+.subckt div2_level in out vdd vss
 
-* drives two gating pins and one TSPC clock gate, about 20 fF
-xmn     out    in     vss    vss    sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmp     out    in     vdd    vdd    sg13_lv_pmos w=3u   l=0.13u ng=1
+* NMOS on the CML level, PMOS AC-coupled and self-biased
+xmn1    mid    in     vss    vss    sg13_lv_nmos w=3u   l=0.13u ng=1
+xcc     in     pgate  cap_cmim w=6.32u l=6.32u
+xmp1    mid    pgate  vdd    vdd    sg13_lv_pmos w=9u   l=0.13u ng=3
+xrf     mid    pgate  vss    rppd   w=0.5u l=38u
 
-.ends div2_phase_inv
+* xmn1   3 um, about 6 fF on the latch node
+* xmp1   9 um, mid swings about 0.01 to 0.93 V at ss_cold and 2.8 GHz
+* xrf    20 kohm, high-pass corner far below 2.4 GHz
+
+* second inverter AC-coupled and self-biased at its own trip point, so the
+* 50% phase keeps its duty whatever the DC level of mid
+xcc2    mid    gate2  cap_cmim w=6.32u l=6.32u
+xmn2    out    gate2  vss    vss    sg13_lv_nmos w=5u   l=0.13u ng=2
+xmp2    out    gate2  vdd    vdd    sg13_lv_pmos w=10u  l=0.13u ng=4
+xrf2    out    gate2  vss    rppd   w=0.5u l=38u
+
+* xmn2   5/10 um drive two gating pins and one TSPC clock gate
+
+.ends div2_level
 
 * ------------------------------------------------------------------------------
 * Gating NAND and 50 fF driver
@@ -84,17 +96,16 @@ xmp     out    in     vdd    vdd    sg13_lv_pmos w=3u   l=0.13u ng=1
 
 .subckt div2_gate a b out vdd vss
 
-* NAND of two adjacent 50% phases
 * pin a sits next to the output, so its rising edge starts the pulse quickly
-xna     nand   a      nmid   vss    sg13_lv_nmos w=2u   l=0.13u ng=1
-xnb     nmid   b      vss    vss    sg13_lv_nmos w=2u   l=0.13u ng=1
+xna     nand   a      nmid   vss    sg13_lv_nmos w=3u   l=0.13u ng=1
+xnb     nmid   b      vss    vss    sg13_lv_nmos w=3u   l=0.13u ng=1
 xpa     nand   a      vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1
 xpb     nand   b      vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1
 
-* driver into 50 fF
-* at 3/6 um the edges take about 95 ps at tt, so the pulses are triangular
-* and peak near 0.97 V
-xdn     out    nand   vss    vss    sg13_lv_nmos w=3u   l=0.13u ng=2
-xdp     out    nand   vdd    vdd    sg13_lv_pmos w=6u   l=0.13u ng=2
+xdn     out    nand   vss    vss    sg13_lv_nmos w=4u   l=0.13u ng=2
+xdp     out    nand   vdd    vdd    sg13_lv_pmos w=8u   l=0.13u ng=2
+
+* xna/xpb set the pulse width by the NAND's fall against its rise, so the
+* LO duty follows the corner
 
 .ends div2_gate

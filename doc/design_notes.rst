@@ -377,6 +377,77 @@ A sliced output stage (four gate and four driver slices) gave 9.22 degrees
 and 22.2 to 30.7% duty over 20 samples at tt (quad bench), at 23 s a
 sample. Not kept.
 
+4.8 A tail-less CML latch starves at ss_cold
+--------------------------------------------
+
+With the clock pair driven by the inverter buffer (0.26 to 0.80 V at
+ss_cold and 5.6 GHz), each latch carried about 100 uA and its nodes swung
+only 0.92 to 1.06 V, too little gain to regenerate (toggle deck, ss_cold).
+The data pair sits on a tail near 0.2 V, and ss devices at -40 C give only
+about 25 uA/um there. The clock pair is now driven by the tank itself at its
+0.8 V DC level through 60 ohm, which reaches 1.1 V at 0.30 V peak, and the
+latch then swings 0.53 to 1.04 V and divides at 5.6 GHz at every corner.
+
+4.9 The CML ring toggled in common mode without mismatch
+--------------------------------------------------------
+
+A mismatch-free run kept both nodes of every latch equal, so the ring
+followed the clock at 11.2 GHz in common mode. One load resistor of each
+latch is 1.3% longer, so the symmetric state no longer exists at power-up.
+
+4.10 The CML level cannot drive an AC-coupled inverter at ss_cold
+-----------------------------------------------------------------
+
+An inverter held at its trip point by a feedback resistor is in
+subthreshold at ss, -40 C and 1.08 V, and gave only 0.37 to 0.60 V from a
+0.5 V CML swing at 2.8 GHz. The first converter stage is now an NMOS on the
+CML level with an AC-coupled, self-biased PMOS, which swings 0.01 to 0.93 V.
+A DC-coupled inverter after it gave 68% duty, because its input sits low, so
+the second stage is AC-coupled and self-biased and the 50% phases are within
+about 3% of half duty.
+
+4.11 The 25% gating fails at the slow corners
+---------------------------------------------
+
+The latch ring, converters and TSPC divide correctly at 5.6 GHz at every
+corner (div16 within 0.01%, toggle bench nominal), but the NAND and driver
+give pulses of only 0.14 to 0.16 V at ss_hot and ss_cold, so toggle_division
+is met at tt and ff_cold only. The pulse width is set by the NAND's fall
+against its rise, so the LO duty follows the corner (36.4% at tt, 18.6 to
+20.8% at ss_hot, quad bench nominal), and 20 mismatch samples at tt give
+5.85 degrees and 34.2 to 38.3% at mean plus three sigma. Not fixed yet.
+
+4.12 CML pulse gates lose the pulse in the converter
+----------------------------------------------------
+
+Each 25% phase was formed as a CML AND of one clock half with the latch
+output that is steady in that half, so that both edges come from the clock
+crossing. With a shared tail under the clock pair the differential pulse is
+98.6 ps wide at tt (24.2% at 2.45 GHz), but its swing is about 0.35 V near
+vdd, and a cross-coupled PMOS converter on that swing does not complete its
+flip within the pulse. A tail-less gate swings 0.2 to 1.2 V at tt, but its
+output edges are no longer mirror images, because the side being switched
+on slews and the side being switched off recovers through its load
+resistor. Inverters on both sides averaged onto one node then gave 17.6 to
+18.2% duty at tt, and the low side never tripped them at ss_cold. An
+AC-coupled converter moves its trip point to the average of a 25% waveform
+and gave 42 to 44% duty at tt. 23 such variants were run (quad bench
+nominal at tt and ss_cold, a CML AND gate with 20 samples at tt gave 6.73
+degrees). None was kept.
+
+4.13 CMOS stages at ss_cold are too slow for a 100 ps pulse
+-----------------------------------------------------------
+
+At ss_cold a NAND of the 50% phases forms a full 98 ps pulse on a lightly
+loaded node, but each following inverter loses 50 to 70 ps of it. A 3 um
+PMOS with its gate at 0.1 V lifts a buffer input only to 0.75 V within the
+pulse, and the 50 fF load then peaks at 0.13 V. Averaging a NAND of the
+true phases with a NOR of the opposite phases cancels the skew at tt (28.7%
+duty), but at ss_cold the NOR path runs about 70 ps behind the NAND and the
+average collapses. The pulse must therefore reach the 50 fF driver through
+at most one CMOS stage, or through a stage whose gain stays differential.
+Not fixed yet.
+
 5. Drawn core
 =============
 

@@ -186,3 +186,22 @@ The amplitude loop could not hold the swing of the bare pair (design note
        and the sizing figure at 0.8 V stays the plan's definition.
      - ``lo.startup_ns`` and ``lo.drain_peak_v`` at every corner,
        ``amp.overshoot_pct``
+
+4. Review of the first landing
+==============================
+
+The whole circuit at the typical corner was then reviewed from its
+netlists, benches and waveforms, with runs at tt and at points outside the
+locked corners. Its findings V1 to V14 are carried below with the fix taken
+and the row or run that covers each. Where the fix is not made, the reason
+is given and the row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
