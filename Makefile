@@ -15,7 +15,7 @@ include rtl/rtl.mk
 include layout/layout.mk
 
 .PHONY: all setup typ corners wake push test unit signoff kick step crossings \
-        crossings-lo model cal-mc clean
+        crossings-lo ripple model cal-mc clean
 
 all: rtl
 
@@ -36,8 +36,20 @@ corners: setup rtl
 wake: setup rtl
 	$(SIGNOFF) sim $(CONFIG) lo --corner $(CORNER) --at vdd=$(SUPPLY) --at temp=$(TEMP)
 
-push: setup
-	$(SIGNOFF) sim $(CONFIG) push --corner $(CORNERS)
+# about 160 CPU-minutes a corner, so it runs outside CI
+push: setup pex
+	$(SIGNOFF) sim $(EXTRA) push --corner $(CORNERS)
+
+# 1 MHz ripple on vdd through the regulator and forced on vreg, tt, schematic,
+# about 28 CPU-minutes; the deck carries its own corner
+OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+
+ripple: setup
+	mkdir -p build/ripple && cp benches/ripple.sp build/ripple/
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/psp103.osdi\nosdi %s/r3_cmc.osdi\nosdi %s/mosvar.osdi\n' \
+	  $(OSDI) $(OSDI) $(OSDI) > build/ripple/.spiceinit
+	cd build/ripple && ROOT=$(CURDIR) ngspice -b ripple.sp > ripple.log
+	SIGNOFF_DIR=build/ripple $(PYTHON) benches/post/push.py ripple
 
 # ------------------------------------------------------------------------------
 # Runs outside CI
