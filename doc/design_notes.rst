@@ -245,6 +245,48 @@ disagreed by up to 220 MHz, because the amplitude loop had not settled and
 each run took its own path there. A first run read at 160 to 190 ns showed
 the same scatter.
 
+2.12 Broken and closed loop coupled through shared pins
+-------------------------------------------------------
+
+With both copies of the regulator in the reg bench fed from one vbias and
+one vtune source through 1 kohm, the AC test signal of the broken loop
+reached the closed copy through the pair's gates and the varactors. The
+rejection at 1 MHz then read -34.9 dB instead of -40.7 dB (reg bench, tt,
+mean-current case). Each copy now has its own bias and control sources.
+
+2.13 Push bench bound by the varactor settling
+----------------------------------------------
+
+A run at tt (code 4, vtune 0.50 V, 1 us) stepped vreg by 50 mV and then
+vdd by 50 mV. The vreg step kicked the varactor channel node by 35 mV and
+the frequency by 60 MHz, which decayed with about 45 ns and was still
+0.5 MHz off 200 ns later. The vdd step settled within 60 ns. A gear run
+with a 10 or 20 ps step limit damped the oscillation out, and a looser
+reltol or the trapezoidal rule saved only about 20%. The run costs about
+0.6 CPU-s per simulated ns, limited by the devices rather than the step.
+
+The bench now walks five states at each vtune point (nominal, vreg up,
+vreg and vdd up, vdd up, nominal), so every rail is stepped alone once up
+and once down, and waits 330 ns per state. A code takes 5.1 us of
+simulated time and 49 to 56 CPU-minutes at tt, so a corner needs about
+160 CPU-minutes, which CI cannot carry. The bench runs with ``make push``
+outside CI, and the push row stays open. At tt the worst figure, 300.8 kHz
+at code 0 and vtune 0.1 V, comes from the first point after start-up,
+whose up and down slopes disagree (vreg 164 and 42 MHz/V), so that point is
+not settled. The other points give at most 269 kHz. Stepped alone with vreg
+held (code 4, vsearch), vdd moves the VCO by -12.0 MHz/V through the
+buffers, +17.4 MHz/V through the amplitude loop and +10.3 MHz/V through the
+bank drivers, the last before the plate drivers moved to vreg.
+
+2.14 Dynamic pushing by a 1 MHz ripple
+--------------------------------------
+
+One run of the ripple deck at tt (code 4, vtune 0.50 V, frequency fitted
+over 400 to 1150 ns, schematic, an earlier regulator with 1.35 pF of plain
+bypass) gave 113 kHz peak at the LO for 20 mV peak at 1 MHz on vdd through
+the regulator, and 5400 kHz peak for 20 mV forced on vreg, that is
+540 MHz/V of dynamic pushing at the VCO. Both cases took 27.8 CPU-minutes.
+
 3. Search logic
 ===============
 
@@ -492,3 +534,43 @@ The kit's DRC deck passed the core, but the project's own rule script
 (``tools/rules.py``) found the Metal1 plate that ties each dummy's fingers
 0.185 um from its guard ring over a 1.22 um run, under the 0.22 um that a
 line wider than 0.3 um needs. The plate now joins the ring.
+
+6. Regulator
+============
+
+6.1 Light-load phase margin
+---------------------------
+
+The phase margin fell to 26.8 degrees at tt with the pair nearly idle
+(vbias 0.30 V, 10 uA), against 74 degrees at the 4.3 mA peak. Below about
+0.5 mA the pass device's transconductance is small, the output pole falls
+below the gate pole and the Miller split no longer acts. A larger Miller
+capacitor made it worse (18.5 degrees), a Miller zero resistor alone gave
+27.4 degrees and 20 pF of plain output capacitance 27.5 degrees. A minimum
+load would have needed about 0.3 mA (53 degrees), over the 0.2 mW bias
+budget. The output capacitance is now 17.5 pF in series with 1 kohm, whose
+zero near 9 MHz restores the phase where the two poles meet, and 2.4 pF of
+plain bypass for the pair's 2f0 current. With 1.35 pF of bypass the rail
+carried 31 mV peak to peak at 2f0 (amp bench, tt). The Miller capacitor
+has 6 kohm in series. The least margin is now 57.5 degrees at tt, 60.4 at
+ss_hot, 56.1 at ss_cold and 54.3 at ff_cold (reg bench, 24 load cases from
+the idle pair to 4.4 mA), each at 14 to 28 uA of load.
+
+6.2 Regulation error at the start-up peak
+-----------------------------------------
+
+At ss_cold and 4.4 mA the rail sat at 0.7911 V. Of the 8.9 mV, 3.6 mV was
+the regulator's bias current across the 1 kohm reference source, and the
+rest the error amplifier, whose output sits near 0.45 V at that load.
+Longer load devices lowered the pass gate further (0.7899 V), and a wider
+input pair gained 0.3 mV at 1.2 degrees of margin. The bias current is now
+2 uA (166 kohm into a 40 to 1 mirror), which gives 0.7934 V at ss_cold and
+0.7933 V at ss_hot.
+
+6.3 Soft-start resistor loaded the reference while disabled
+-----------------------------------------------------------
+
+The device that holds the soft-start capacitor at zero while en is low
+also held one end of the 20 kohm resistor, so the regulator drew 40 uA
+from vref while disabled. A PMOS switch now opens the resistor while en is
+low, and the disabled regulator draws at most 6 pA from vref (reg bench).
