@@ -205,3 +205,129 @@ is given and the row stands in ``signoff/pending``.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - V1
+     - The latch ring does not divide at 1.08 V at ss_hot and ss_cold,
+       and stops near 5.36 GHz at ff, 1.08 V and 85 C.
+     - fatal
+     - The divide-by-two is now a tail-less CML latch ring clocked by the
+       tank through 60 ohm (design notes 4.8 to 4.10). It divides at
+       5.6 GHz from a 0.30 V tank at every corner, and div16 counts every
+       edge. The static 25% gating after it still gives only 0.15 V pulses
+       at ss_hot and ss_cold (notes 4.11 to 4.13), so the row is open.
+     - own row ``toggle.div16_ratio_error_pct`` (toggle bench, every
+       corner), lo bench at every corner
+   * - V2
+     - Triangular pulses, and gating through about five untimed stages
+       multiplies the per-instance length mismatch: 10.4 degrees at three
+       sigma at tt.
+     - fatal
+     - Not fixed. The CML ring gives exact quarter-period phases, but the
+       CMOS conversion and NAND gating set the duty (36% at tt) and the
+       phase error (5.85 degrees at three sigma, tt). Forming the pulses
+       in the CML domain lost them in the converters (note 4.12). Open.
+     - ``quad.phase_error_deg``, ``quad.duty_min_pct``,
+       ``quad.duty_max_pct`` with 20 samples at every corner
+   * - V3
+     - The push figure was a bench artifact of steps read before the
+       varactor node settled, and the real pushing is close to the limit.
+     - serious
+     - The push bench steps each rail alone both ways after five time
+       constants and frees each code's plots (note 2.13). The bank plate
+       drivers now run from vreg. It gives 300.8 kHz at tt from one
+       unsettled point, 269 kHz from the others, and costs about
+       160 CPU-minutes a corner, so it runs with ``make push`` outside CI
+       and the row is open. The amplitude loop's path (+17.4 MHz/V) is not
+       cut (note 1.9).
+     - ``push.df_lo_khz`` (``make push``)
+   * - V4
+     - vreg ripple at 1 MHz reaches the varactor channel through its
+       3 MHz high-pass.
+     - serious
+     - The varactor bias resistor is 5 kohm (corner near 12 MHz). One
+       ripple run at tt gave 113 kHz at the LO for 20 mV at 1 MHz on vdd
+       through the regulator (note 2.14).
+     - ``make ripple`` (outside CI), recorded in note 2.14
+   * - V5
+     - The degenerated pair has an amplitude fold near 0.35 V, and the
+       oscillation stopped after a vtune step in the push run.
+     - fatal
+     - Not fixed (notes 1.6 to 1.9). The own row prints the least swing
+       through bank switches, a fast vtune move and rail steps.
+     - own row ``disturb.swing_min_v`` (disturb bench, every corner)
+   * - V6
+     - The pair starts from a 0.5 V precharge, where the gm/ID rule does
+       not hold, and the rule was evaluated at 0.8 V.
+     - serious
+     - The lut bench now evaluates the rule at the bias that amp_loop
+       holds while en is low, with RP from an AC run of the whole tank
+       and its bias networks (0.89 at tt). Open.
+     - ``lut.gm_ratio`` at every corner, ``lo.startup_ns``,
+       ``lo.drain_peak_v``
+   * - V7
+     - The tuning windows opened before the tank settled, and vtune moved
+       faster than any tuning loop.
+     - serious
+     - vtune moves at 5 V/us, each end is read after 60 ns of settling,
+       and vsearch is 0.40 V from the lut split (note 2.8).
+     - ``lo.tune_up_mhz``, ``lo.tune_down_mhz``, ``lo.drain_peak_v`` at
+       every corner
+   * - V8
+     - Symmetric known answers let a swapped pair, a flipped sign, min for
+       max, a fixed vdd or an ignored fail pass, and a glitch set
+       startup_ns.
+     - serious
+     - Asymmetric lo records at 1.08 V, start-up judged as staying above
+       90%, a cosim case that ends at code 110, count-range and stuck-high
+       cases in the logic bench. Each of these changes was tried in a copy
+       and caught: swapped tune_up and tune_down, a flipped sign and min
+       for max in lo_valid_ns, vdd fixed at 1.2 V, fail ignored, LO
+       validity judged to the end of the record, min for max in the band
+       margin, the alive count of 16, the count range moved by one at
+       either end, the keep count at 30, the en synchroniser not cleared,
+       and the code bits reversed in the cosimulation wrapper.
+     - ``tests/test_lo.py``, ``tests/rtl/tb_lo_search.sv``,
+       ``make test-cosim``
+   * - V9
+     - lo_valid_ns printed the record's end when no cycle qualified, and
+       validity was judged out of band.
+     - serious
+     - Judged at vsearch up to the end of its hold after the search, with
+       no figure when never valid (note 2.9).
+     - ``lo.lo_valid_ns`` at every corner
+   * - V10
+     - The regulator's phase margin was 23 to 27 degrees with an idle pair,
+       and vreg's DC value was not shown at dropout.
+     - serious
+     - Damped output capacitance and a Miller zero resistor, shown over 24
+       load cases from the idle pair to 4.4 mA; vreg is 0.7934 V at
+       ss_cold and 4.4 mA (notes 6.1 to 6.3).
+     - ``reg.pm_deg`` at every corner, ``reg.vreg_full_v``
+   * - V11
+     - The documents disagreed with the files.
+     - minor
+     - R1, R5, R7 and R10 corrected, each number stated once, and the
+       README's results written by ``tools/results.py`` from a named run.
+     - reading
+   * - V12
+     - CI took about 62 minutes on 8 cores and would not land on 2.
+     - serious
+     - Tool installation moved into ``tools/setup.sh``, a ledger of every
+       run's time printed by ``make test``, the largest lo step chosen
+       against a 1 ps run (note 2.11), the first search window at 300 ns,
+       the push bench moved out of CI. The lo bench still takes about
+       40 CPU-minutes a corner and the disturb bench about 14, so CI stays
+       above its 200 CPU-minute budget. Open.
+     - the ledger in the README
+   * - V13
+     - A divider that drops edges passed the search with code 000.
+     - serious
+     - Only windows that count 26 to 37 acknowledge, so any other count
+       fails the step (note 3.4).
+     - ``tests/rtl/tb_lo_search.sv`` (counts 25, 26, 37, 38, half rate)
+   * - V14
+     - The whole-circuit operating point depended on .ic on bistable nodes
+       and failed at one crossing.
+     - serious
+     - The lo and quad decks ramp vdd from zero before en (notes 2.10 and
+       4.3).
+     - lo at every corner, ``make crossings``, ``make crossings-lo``
