@@ -10,14 +10,17 @@
 * Timing
 * ------------------------------------------------------------------------------
 
-* Every disturbance is held 60 ns, five time constants of the slowest bias
-* node (the amplitude loop), before the next one.
-.param t_en    = 30n
-.param t_bank  = 200n
-.param t_hold  = 60n
+* A bank or vdd step is held 25 ns and a vtune move or a vreg step 50 ns,
+* the latter because the varactor channel nodes (13 ns) and the regulator's
+* soft-start filter follow it. The amplitude loop takes about 60 ns to
+* settle, so each disturbance can land on the last one's recovery.
+.param t_en    = 20n
+.param t_bank  = 160n
+.param t_hold  = 25n
+.param t_slow  = 50n
 .param t_tune  = {t_bank + 5*t_hold}
-.param t_vreg  = {t_tune + 3*t_hold}
-.param t_vdd   = {t_vreg + 2*t_hold}
+.param t_vreg  = {t_tune + 3*t_slow}
+.param t_vdd   = {t_vreg + 2*t_slow}
 .param t_edge  = 50p
 .param t_slew  = 10n
 .param dv      = 50m
@@ -35,15 +38,15 @@ renable en_src en 50
 * The regulator's reference carries the vreg step, and the amplitude loop
 * keeps its own, so the step reaches the tank with every loop closed.
 vref_r  rref_src 0 pwl(0 {vref} {t_vreg} {vref} {t_vreg+1n} {vref+dv}
-+ {t_vreg+t_hold} {vref+dv} {t_vreg+t_hold+1n} {vref})
++ {t_vreg+t_slow} {vref+dv} {t_vreg+t_slow+1n} {vref})
 rref_r  rref_src ref_reg 1k
 vref_a  aref_src 0 {vref}
 rref_a  aref_src ref_amp 1k
 
 * vtune sweeps the whole control range in 10 ns each way
 vvtune  tune_src 0 pwl(0 {vsearch} {t_tune} {vsearch} {t_tune+t_slew} 1.0
-+ {t_tune+t_hold} 1.0 {t_tune+t_hold+t_slew} 0.1
-+ {t_tune+2*t_hold} 0.1 {t_tune+2*t_hold+t_slew} {vsearch})
++ {t_tune+t_slow} 1.0 {t_tune+t_slow+t_slew} 0.1
++ {t_tune+2*t_slow} 0.1 {t_tune+2*t_slow+t_slew} {vsearch})
 rvtune  tune_src vtune 1k
 
 * Bank codes 100, 110, 101, 100, 010, 011 in search order, with the edges
@@ -101,8 +104,8 @@ cw_b0   bank0   0 10f
 .control
 set num_threads=1
 save v(tank_p) v(tank_n) v(vreg) v(vbias)
-* record ends two holds after the vdd step (t_vdd + 120 ns)
-tran 5p 920n 0 5p
+* record ends two holds after the vdd step (t_vdd + 50 ns)
+tran 5p 605n 0 5p
 let vdiff = v(tank_p) - v(tank_n)
 wrdata tank.txt vdiff
 wrdata rail.txt v(vreg) v(vbias)

@@ -127,6 +127,121 @@ loop round the steep characteristic of note 1.6. The replica precharge and
 the drains on vreg were left out of the design, and the row swing_hold is
 open.
 
+1.10 Precharge lost after a power-up
+------------------------------------
+
+In the disturb bench, which ramps vdd from zero before en, vbias was at
+0.10 V instead of 0.5 V when en rose (tt, 920 ns record, 10.3 CPU-minutes).
+The 200 kohm divider tap charges the 2 pF filter and the pair's gate network
+through the NMOS switch with a time constant of about 130 ns, and the amp
+bench never showed it because it holds vdd from time zero. The loop then
+slewed vbias up at 1.8 mV/ns, the tank started 290 ns after en, and
+swing_min_v read 0 with the drain at 1.380 V. The same wait sets the lo
+bench's start-up at tt (336 ns). A PMOS switch that precharges vbias to
+vref settles within a few ns of power-up (note 1.15). Not in the design.
+
+1.11 Less degeneration brings the fold back
+-------------------------------------------
+
+A describing-function run (core, inductor and buffers driven by a 5 GHz
+sine of fixed amplitude at fixed vbias, tt, code 4, vtune 0.5 V) gives the
+pair's Gm as a multiple of the tank loss (1.95 mS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - vbias (V)
+     - Gm at 0.02 V
+     - Gm at 0.3 V
+     - Gm at 0.5 V
+   * - 28 fingers, 56 ohm
+     - 0.60
+     - 1.04
+     - 1.01
+     - 0.90
+   * - 28 fingers, 28 ohm
+     - 0.55
+     - 1.07
+     - 1.08
+     - 1.05
+   * - 28 fingers, 20 ohm
+     - 0.50
+     - 0.83
+     - 0.91
+     - 0.97
+   * - 56 fingers, 56 ohm
+     - 0.50
+     - 1.10
+     - 1.10
+     - 1.10
+
+With 28 ohm the curve is flat at the bias that gives 0.45 V, and with 20 ohm
+Gm rises with the swing. 32 fingers at 28 ohm with vbias precharged to vdd
+met gm_margin at every corner (lut: 2.56 at ss_hot, 2.79 at tt, 2.87 at
+ss_cold, 2.58 at ff_cold), but in the disturb bench at tt the loop could
+not hold any swing between 0 and 0.6 V. vbias cycled between 0.50 and
+0.64 V and the swing between 0 and 0.70 V every 80 ns, so swing_min_v was 0
+and the drain reached 1.539 V. A 1 pF filter with a 5 kohm zero resistor
+gave the same cycle (1.526 V). The core keeps 28 fingers at 56 ohm, whose Gm
+falls with the swing at the set point.
+
+1.12 vtune moves change the tank loss by about 30%
+--------------------------------------------------
+
+A higher vtune adds varactor capacitance, so the frequency falls and the
+inductor's parallel resistance with it. In the disturb bench at tt the
+swing dipped after every upward vtune move and rose after the downward
+one. A loop four times faster (8 uA tails, 12.5 kohm, 8 uA detector load)
+still dipped to 0.166 V, because the pair's gate network delays every vbias
+move by about 6 ns while the envelope follows a loss step within 2 ns. A
+capacitor from vtune onto vbias moves the gate bias with vtune at once.
+With 280 fF the least swing at tt was 0.279 V and the drain reached
+1.345 V, and 450 fF overcorrected the downward move (0.204 V). With 360 fF
+and the gate resistors halved to 7.5 kohm the disturb bench met swing_hold
+at tt (0.319 V, drain 1.319 V).
+
+1.13 Wind-up during the rail ramp
+---------------------------------
+
+Between en and the start of the tank, about 30 ns while vreg ramps, the
+detector sees no swing and the integrator winds vbias up. With vbias
+precharged to vref it reached 0.95 V, the swing overshot to 0.57 V and the
+drain reached 1.388 V (disturb bench, tt). Running the transconductor's
+push path through an NMOS gated by vreg kept vbias from being pushed up
+before the rail is at about 0.4 V, and the remaining rise is about 50 mV.
+
+1.14 Bank switches at the slow corners
+--------------------------------------
+
+With the loop of notes 1.12 and 1.13 the disturb bench met swing_hold at
+tt (0.319 V) but not at ss_hot (0.245 V), ss_cold (0.208 V) or ff_cold
+(0.254 V). At the slow corners the least swing follows the first bank
+switch (code 100 to 110) 10 to 15 ns after it, because a bank switch
+changes the loss within one cycle, faster than any loop behind the gate
+network. At ff_cold it follows the downward vtune move, which the
+feedforward overcorrects there, and the amp bench overshot by 31.4%,
+against 20%. That loop was therefore not taken into the design, which
+keeps the loop of note 1.4 and its amp_stability at every corner.
+Feedforward from the code bits onto vbias has not been tried.
+
+1.15 The sizing rule at the real start-up bias
+----------------------------------------------
+
+With vbias precharged to vref the pair would start with its gates at 0.8 V,
+and lut.gm_ratio is then 1.77 at tt, 1.52 at ss_hot, 1.58 at ss_cold and
+2.02 at ff_cold, against 0.89 at tt with the 0.5 V precharge of the design.
+Three routes to 2.5 were tried in the lut bench, each with the whole tank's
+RP. 28 fingers at 28 ohm with vbias precharged to vdd reached 2.70 at tt
+but only 2.46 at ss_hot, where no gate bias up to 1.1 V meets the rule,
+because the pair enters triode above about 0.9 V. 28 fingers at 20 ohm
+reached 2.76 at ss_hot and 3.01 at tt, and 32 fingers at 28 ohm 2.56 to
+2.87 over the corners, but both have the fold of note 1.11, and the second
+cycled between 0 and 0.70 V in the disturb bench. The rule and a fold-free
+set point conflict for this pair, because the rule counts the gate-driven
+Gm of a side while the oscillation sees it through the gate coupling
+(about 0.75) and near threshold at the set point.
+
 2. Benches
 ==========
 
@@ -286,6 +401,14 @@ over 400 to 1150 ns, schematic, an earlier regulator with 1.35 pF of plain
 bypass) gave 113 kHz peak at the LO for 20 mV peak at 1 MHz on vdd through
 the regulator, and 5400 kHz peak for 20 mV forced on vreg, that is
 540 MHz/V of dynamic pushing at the VCO. Both cases took 27.8 CPU-minutes.
+
+2.15 Shorter disturb bench
+--------------------------
+
+The disturb bench took 10.3 to 14 CPU-minutes for a 920 ns record at tt.
+Bank and vdd steps are now held 25 ns and vtune and vreg steps 50 ns,
+because the varactor channel nodes (13 ns) and the regulator's soft-start
+filter follow the latter. The record is 605 ns.
 
 3. Search logic
 ===============

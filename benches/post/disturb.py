@@ -9,10 +9,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from tools.lomeasure import envelope
 
-# Window from the end of start-up to the end of the record
-START = 180e-9
-STOP = 915e-9
-SETTLED = (150e-9, 200e-9)
+# Window from the end of start-up to the end of the record, which must
+# reach the bench's end, 45 ns after the last step
+START = 140e-9
+END = 605e-9
+TAIL = 5e-9
+SETTLED = (120e-9, 155e-9)
 
 # The VCO never runs below 4 GHz, so a longer gap is a stopped tank
 LONGEST_PERIOD = 0.25e-9
@@ -25,10 +27,11 @@ def main():
         return 1
     try:
         time, (difference,) = envelope.read_columns(os.path.join(folder, "tank.txt"), 1, min_rows=1000)
-        if time[-1] < STOP:
-            raise envelope.MeasureError(f"record ends at {time[-1]:.4g} s, before {STOP:.4g} s")
+        if time[-1] < END - 1e-12:
+            raise envelope.MeasureError(f"record ends at {time[-1]:.4g} s, before {END:.4g} s")
+        stop = time[-1] - TAIL
         times, peaks = envelope.cycle_peaks(time, difference)
-        swing, when = envelope.least_swing(times, peaks, START, STOP, LONGEST_PERIOD)
+        swing, when = envelope.least_swing(times, peaks, START, stop, LONGEST_PERIOD)
         settled = envelope.mean_between(times, peaks, *SETTLED) / 2
     except envelope.MeasureError as error:
         print(f"disturb.py: {error}", file=sys.stderr)

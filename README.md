@@ -11,7 +11,7 @@ The signal path and the search loop are shown below.
                  ▲ peak          ▼
            tank_p/tank_n ◄── vco_core (pair, AC-coupled varactors, bank) ◄── vtune, code[2:0]
                   │
-          vco_buffer x2 (self-biased, AC-coupled)
+          vco_buffer x2 (60 ohm series)
                   │ clk_p/clk_n
              div2_quad ──► lo_i_p lo_q_p lo_i_n lo_q_n (50 fF each)
                   │ q0 (q90, q180, q270 carry equal copies of the gate)
@@ -23,11 +23,11 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, with the reason 
 | Block | File | Contents |
 |---|---|---|
 | regulator | circuits/regulator.spice | PMOS pass device, 5-transistor OTA with NMOS input pair, soft start, enable |
-| amp_loop | circuits/amp_loop.spice | peak detector biased at vref/2 against a replica at vref, error transconductor and 3 pF filter on vbias |
+| amp_loop | circuits/amp_loop.spice | peak detector biased at vref/2 against a replica at vref, error transconductor and 2 pF filter on vbias |
 | vco_core | circuits/vco_core.spice | cross-coupled pair with MIM-coupled gates and 56 ohm source resistors, AC-coupled varactor pair, 3-bit MIM bank, fixed MIM |
 | tank_inductor | circuits/tank_inductor.spice | lumped 2 nH, 3.08 ohm per half, Q = 10 at 4.90 GHz |
-| vco_buffer | circuits/vco_buffer.spice | coupling MIM, self-biased inverter, second inverter |
-| div2_quad | circuits/div2_quad.spice | static latch ring, 25% gating, four drivers |
+| vco_buffer | circuits/vco_buffer.spice | 60 ohm rppd from the tank node to the divider's clock pair |
+| div2_quad | circuits/div2_quad.spice | CML latch ring clocked by the tank, CML-to-CMOS converters, 25% gating, four drivers |
 | tspc_div8 | circuits/tspc_div8.spice | clock gate on count_en, three TSPC stages, gate copies on the other phases |
 | lerwick_lo | circuits/lerwick_lo.spice | top level, kit standard cells on the logic side, estimated wire loads |
 | lo_search | rtl/lo_search.sv | en synchroniser, start-up wait, three search steps |
