@@ -697,3 +697,46 @@ The device that holds the soft-start capacitor at zero while en is low
 also held one end of the 20 kohm resistor, so the regulator drew 40 uA
 from vref while disabled. A PMOS switch now opens the resistor while en is
 low, and the disabled regulator draws at most 6 pA from vref (reg bench).
+
+7. Crossings
+============
+
+``make crossings`` runs the shortest bench of each block once, nominal, at
+two points inside the specification's ranges that the locked corners leave
+out: ss at -40 C and 1.32 V with bcs passives (ss_cold_hv), and ff at 85 C
+and 1.08 V with wcs passives (ff_hot_lv). Both are defined in
+``benches/extra.toml``. The run at commit 5f14a67 (schematic blocks, drawn
+core extracted) gave the figures below, failures included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss_cold_hv
+     - ff_hot_lv
+   * - reg
+     - phase margin, least over the load range
+     - 51.4 deg
+     - 70.7 deg
+   * - amp
+     - envelope overshoot after a 5% vref step
+     - 27.4% (fails 20%)
+     - 18.8%
+   * - lut
+     - gm_ratio at the start-up bias
+     - 0.36 (fails 2.5)
+     - 1.18 (fails 2.5)
+   * - quad
+     - phase error, duty (nominal)
+     - 0.38 deg, 37.7 to 37.9% (fails)
+     - 0.70 deg, 34.0 to 34.5% (fails)
+   * - core
+     - small-signal span at code 100
+     - 966 MHz
+     - 837 MHz
+
+The amplitude loop overshoots by 27.4% at ss_cold_hv, so it is listed in
+``signoff/pending`` as the crossing case crossing_amp. The lut and quad
+failures are those of the locked corners. The whole circuit at the
+crossings (``make crossings-lo``) was not run.
