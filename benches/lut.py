@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
                                 "..", "tools"))
 
-from lomeasure import spice, tank  # noqa: E402
+from lomeasure import deck, spice, tank  # noqa: E402
 
 F_LOW = 4.80e9
 F_HIGH = 5.00e9
@@ -37,11 +37,10 @@ def env(name):
 
 
 def read_param(path, name):
-    for line in open(path):
-        words = line.replace("=", " = ").split()
-        if len(words) >= 4 and words[0] == ".param" and words[1] == name:
-            return tank.spice_number(words[3])
-    raise SystemExit("lut: %s not found in %s" % (name, path))
+    try:
+        return deck.read(path, [name])[name]
+    except deck.DeckError as error:
+        raise SystemExit("lut: %s" % error)
 
 
 # ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
                                 "..", "..", "tools"))
 
-from lomeasure import edges, lo, tank  # noqa: E402
+from lomeasure import deck, edges, lo  # noqa: E402
 
 CODES = (0, 4, 7)
 POINTS = 3
@@ -30,22 +30,10 @@ def fail(message):
 # ------------------------------------------------------------------------------
 
 def params(path, names):
-    found = {}
     try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        fail("cannot read %s: %s" % (path, error))
-    for line in lines:
-        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.I)
-        if match and match.group(1).lower() in names:
-            try:
-                found[match.group(1).lower()] = tank.spice_number(match.group(2))
-            except ValueError:
-                fail("unparsed line %r" % line.strip())
-    missing = [name for name in names if name not in found]
-    if missing:
-        fail("run.sp lacks .param %s" % ", ".join(missing))
-    return found
+        return deck.read(path, names)
+    except deck.DeckError as error:
+        fail(str(error))
 
 
 def figures_in_log(path, prefix):

@@ -3,12 +3,11 @@
 # ==============================================================================
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
-from tools.lomeasure import edges, tank  # noqa: E402
+from tools.lomeasure import deck, edges  # noqa: E402
 
 RATIO_TOLERANCE = 0.01
 
@@ -17,19 +16,11 @@ class PostError(Exception):
     pass
 
 
-def source_frequency(deck):
+def source_frequency(path):
     try:
-        with open(deck) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise PostError(f"cannot read {deck}: {error}") from error
-    match = re.search(r"^\s*\.param\s+f_src\s*=\s*(\S+)", text, re.I | re.M)
-    if not match:
-        raise PostError(f"{deck} lacks .param f_src")
-    try:
-        return tank.spice_number(match.group(1))
-    except tank.NetlistError as error:
-        raise PostError(f"{deck}: f_src {error}") from error
+        return deck.read(path, ["f_src"])["f_src"]
+    except deck.DeckError as error:
+        raise PostError(str(error)) from error
 
 
 def measure(folder, vdd):

@@ -104,6 +104,8 @@ def params(text):
                 values[name] = evaluate(expression, values)
             except KeyError:
                 left.append((name, expression))
+            except DeckError as error:
+                raise DeckError(".param %s: %s" % (name, error)) from error
         if len(left) == len(pending):
             raise DeckError("cannot evaluate %s" % ", ".join(n for n, _ in left))
         pending = left

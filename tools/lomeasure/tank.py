@@ -5,6 +5,8 @@
 import math
 import re
 
+from . import deck
+
 
 class NetlistError(ValueError):
     pass
@@ -88,19 +90,11 @@ def series(a, b):
 # Netlist
 # ------------------------------------------------------------------------------
 
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-          "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?"
-                         r"[a-zA-Z]*", text.strip())
-    if not match:
-        raise NetlistError("not a number: %r" % text)
-    value = float(match.group(1))
-    if match.group(2):
-        value *= _SCALE[match.group(2).lower()]
-    return value
+    try:
+        return deck.number(text)
+    except deck.DeckError as error:
+        raise NetlistError(str(error)) from error
 
 
 def subckt_lines(text, name):
