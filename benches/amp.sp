@@ -4,7 +4,12 @@
 * Stimulus
 * ==============================================================================
 
-.param tstep = 300n
+* The step comes once the start-up overshoot has decayed at every corner:
+* at ss_cold the tank starts near 170 ns and its envelope still falls by
+* about 1% in 10 ns at 300 ns.
+.param tstep = 450n
+.param tstop = 650n
+.csparam tstop = {tstop}
 
 vdd     vdd     0       {vdd}
 ven     en_src  0       pwl(0 0 5n 0 6n {vdd})
@@ -13,7 +18,7 @@ ren     en_src  en      1k
 * The regulator keeps its own 0.8 V, so only the amplitude set point moves
 vref_r  rref_src 0      {vref}
 rref_r  rref_src ref_reg 1k
-vref_a  aref_src 0      pwl(0 {vref} {tstep} {vref} {tstep+1n} {1.05*vref})
+vref_a  aref_src 0      pwl(0 {vref} {tstep} {vref} {tstep+2n} {1.05*vref})
 rref_a  aref_src ref_amp 1k
 
 vtune   tune_src 0      0.55
@@ -49,19 +54,19 @@ xc_bn   tank_n  0       cap_cmim w=4.47u l=4.47u
 .control
 set num_threads=1
 save v(tank_p) v(tank_n) v(vreg) v(vbias) v(ref_amp) i(vdd) i(vamp)
-tran 2p 500n 0 2p
+tran 2p $&tstop 0 2p
 let vdiff = v(tank_p) - v(tank_n)
 wrdata tank.txt vdiff v(ref_amp)
 meas tran drain_peak_p max v(tank_p)
 meas tran drain_peak_n max v(tank_n)
 let drain_peak_v = max(drain_peak_p, drain_peak_n)
 echo "drain_peak_v = $&drain_peak_v"
-meas tran vreg_settled avg v(vreg) from=250n to=300n
-meas tran vbias_settled avg v(vbias) from=250n to=300n
-meas tran idd avg i(vdd) from=250n to=300n
+meas tran vreg_settled avg v(vreg) from=400n to=450n
+meas tran vbias_settled avg v(vbias) from=400n to=450n
+meas tran idd avg i(vdd) from=400n to=450n
 let idd_ma = -1e3*idd
 echo "idd_ma = $&idd_ma"
-meas tran iamp avg i(vamp) from=250n to=300n
+meas tran iamp avg i(vamp) from=400n to=450n
 let amp_ua = 1e6*iamp
 echo "amp_ua = $&amp_ua"
 wrdata rail.txt v(vreg) v(vbias)

@@ -410,6 +410,18 @@ Bank and vdd steps are now held 25 ns and vtune and vreg steps 50 ns,
 because the varactor channel nodes (13 ns) and the regulator's soft-start
 filter follow the latter. The record is 605 ns.
 
+2.16 Amplitude step read on a decaying envelope
+-----------------------------------------------
+
+In the clean-clone CI run of commit 03e0a12 the amp bench gave 493%
+overshoot at ss_cold. The tank there starts near 170 ns (note 1.10), and at
+the 300 ns step its envelope was still falling by about 1% in 10 ns from the
+start-up overshoot, so the envelope after the 5% step read lower than
+before it and the step's share was near zero. The step now comes at 450 ns
+over 2 ns (a 1 ns ramp at 450 ns stopped ngspice with a time step too small
+at every corner), and the record ends at 650 ns. tt then gives 1.9% and
+ss_cold 1.4%.
+
 3. Search logic
 ===============
 
