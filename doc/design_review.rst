@@ -314,9 +314,10 @@ is given and the row stands in ``signoff/pending``.
      - Tool installation moved into ``tools/setup.sh``, a ledger of every
        run's time printed by ``make test``, the largest lo step chosen
        against a 1 ps run (note 2.11), the first search window at 300 ns,
-       the push bench moved out of CI. The lo bench still takes about
-       40 CPU-minutes a corner and the disturb bench about 14, so CI stays
-       above its 200 CPU-minute budget. Open.
+       the push bench moved out of CI, a shorter disturb bench. The
+       clean-clone CI run of commit 03e0a12 spent 166.7 CPU-minutes in its
+       simulations (lo 115.2, about 29 a corner) and took 37 minutes on
+       8 cores.
      - the ledger in the README
    * - V13
      - A divider that drops edges passed the search with code 000.
