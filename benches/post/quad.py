@@ -7,13 +7,10 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
-from tools.lomeasure import deck, edges  # noqa: E402
+from tools.lomeasure import deck, edges, post  # noqa: E402
+from tools.lomeasure.post import PostError  # noqa: E402
 
 RATIO_TOLERANCE = 0.01
-
-
-class PostError(Exception):
-    pass
 
 
 def source_frequency(path):
@@ -53,23 +50,5 @@ def measure(folder, vdd):
     return figures
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    supply = os.environ.get("SIGNOFF_VDD")
-    if not folder or not supply:
-        print("SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 1
-
-    try:
-        figures = measure(folder, float(supply))
-    except (ValueError, PostError) as error:
-        print(f"quad: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.run("quad", measure))

@@ -9,8 +9,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", ".."))
 sys.path.insert(0, HERE)
 
-from tools.lomeasure import edges  # noqa: E402
-from quad import PostError, source_frequency  # noqa: E402
+from tools.lomeasure import edges, post  # noqa: E402
+from quad import source_frequency  # noqa: E402
+from tools.lomeasure.post import PostError  # noqa: E402
 
 RATIO_TOLERANCE = 0.01
 
@@ -32,29 +33,10 @@ def measure(folder, vdd):
     return figures
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    supply = os.environ.get("SIGNOFF_VDD")
-    if not folder or not supply:
-        print("SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 1
-
-    try:
-        figures = measure(folder, float(supply))
-    except (ValueError, PostError) as error:
-        print(f"toggle: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-
-    # print first so the row shows the figure, then fail the run
+def judge(figures):
     wrong = [name for name, value in figures.items() if value > 100.0 * RATIO_TOLERANCE]
-    if wrong:
-        print(f"toggle: division is wrong ({', '.join(wrong)})", file=sys.stderr)
-        return 1
-    return 0
+    return f"division is wrong ({', '.join(wrong)})" if wrong else None
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.run("toggle", measure, judge=judge))
