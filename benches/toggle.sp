@@ -73,7 +73,7 @@ cw_d16  div16    0      3f
 
 .control
 set num_threads=1
-save v(lo_i_p) v(div16)
+save v(lo_i_p) v(lo_q_p) v(lo_i_n) v(lo_q_n) v(div16)
 
 * Code 000 runs here during the search. Four div16 periods follow the
 * buffer settling, so a skipped edge moves the ratio by several percent.
@@ -81,7 +81,8 @@ tran 2p 15n 3.5n 2p
 
 set wr_singlescale
 set wr_vecnames
-wrdata toggle_waves.txt v(lo_i_p) v(div16)
+* all four phases are written, so the swing of each can be read from the record
+wrdata toggle_waves.txt v(lo_i_p) v(lo_q_p) v(lo_i_n) v(lo_q_n) v(div16)
 .endc
 
 .end
