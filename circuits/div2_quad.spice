@@ -1,5 +1,5 @@
 * ==============================================================================
-* div2_quad.spice    CML divide-by-two with 25% CMOS gating
+* div2_quad.spice    CML divide-by-two with 25% NOR gating
 * ==============================================================================
 
 .subckt div2_quad clk_p clk_n lo_i_p lo_q_p lo_i_n lo_q_n q0 q90 q180 q270 vdd vss
@@ -14,24 +14,43 @@ xmaster clk_p  clk_n  s_n    s_p    m_p    m_n    vdd    vss    div2_cml_latch
 xslave  clk_n  clk_p  m_p    m_n    s_p    s_n    vdd    vss    div2_cml_latch
 
 * ------------------------------------------------------------------------------
+* Converter bias
+* ------------------------------------------------------------------------------
+
+* Each replica holds its device at 15 to 25 uA/um, so the AC-coupled gates
+* of the converters' second stage sit just above threshold at every corner.
+xrbn    vdd    bias_n vss    rppd   w=0.5u l=25u
+xmbn    bias_n bias_n vss    vss    sg13_lv_nmos w=2u   l=0.13u ng=1
+xrbp    bias_p vss    vss    rppd   w=0.5u l=25u
+xmbp    bias_p bias_p vdd    vdd    sg13_lv_pmos w=4u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
 * CML to CMOS
 * ------------------------------------------------------------------------------
 
-xcv0    m_p    q0     vdd    vss    div2_level
-xcv90   s_p    q90    vdd    vss    div2_level
-xcv180  m_n    q180   vdd    vss    div2_level
-xcv270  s_n    q270   vdd    vss    div2_level
+* three inversions, so each phase takes the opposite latch node
+xcv0    m_n    q0     bias_n bias_p vdd    vss    div2_level
+xcv90   s_n    q90    bias_n bias_p vdd    vss    div2_level
+xcv180  m_p    q180   bias_n bias_p vdd    vss    div2_level
+xcv270  s_p    q270   bias_n bias_p vdd    vss    div2_level
+
+* Weak cross-coupled inverters make complementary phases cross together, so
+* each 50% phase gets the same rise and fall delay and keeps its duty.
+xk0     q180   q0     vdd    vss    div2_keeper
+xk180   q0     q180   vdd    vss    div2_keeper
+xk90    q270   q90    vdd    vss    div2_keeper
+xk270   q90    q270   vdd    vss    div2_keeper
 
 * ------------------------------------------------------------------------------
 * 25% gating and drivers
 * ------------------------------------------------------------------------------
 
-* lo_k = q(k) and q(k-90); pin a takes the rising edge, pin b the falling edge
-* every 50% node drives one pin a and one pin b
-xgi_p   q0     q270   lo_i_p vdd    vss    div2_gate
-xgq_p   q90    q0     lo_q_p vdd    vss    div2_gate
-xgi_n   q180   q90    lo_i_n vdd    vss    div2_gate
-xgq_n   q270   q180   lo_q_n vdd    vss    div2_gate
+* lo_k = not q(k+180) and not q(k+90), one NOR stage into the 50 fF load
+* pin b starts the pulse with its falling edge, pin a ends it with its rise
+xgi_p   q90    q180   lo_i_p vdd    vss    div2_gate
+xgq_p   q180   q270   lo_q_p vdd    vss    div2_gate
+xgi_n   q270   q0     lo_i_n vdd    vss    div2_gate
+xgq_n   q0     q90    lo_q_n vdd    vss    div2_gate
 
 .ends div2_quad
 
@@ -44,8 +63,8 @@ xgq_n   q270   q180   lo_q_n vdd    vss    div2_gate
 * resistor loads
 * xrl_n is 1.3% longer, a few mV of offset, so that a run without mismatch
 * leaves the symmetric state at power-up instead of toggling in common mode.
-xrl_p   vdd    q_p    vss    rppd   w=1u   l=3.8u
-xrl_n   vdd    q_n    vss    rppd   w=1u   l=3.85u
+xrl_p   vdd    q_p    vss    rppd   w=1u   l=5.7u
+xrl_n   vdd    q_n    vss    rppd   w=1u   l=5.78u
 
 * sample pair, on while clk is high
 xs_p    q_n    d_p    tail_s vss    sg13_lv_nmos w=4u   l=0.13u ng=2
@@ -57,7 +76,7 @@ xh_p    q_n    q_p    tail_h vss    sg13_lv_nmos w=4u   l=0.13u ng=2
 xh_n    q_p    q_n    tail_h vss    sg13_lv_nmos w=4u   l=0.13u ng=2
 xch     tail_h clkb   vss    vss    sg13_lv_nmos w=6u   l=0.13u ng=3
 
-* xrl    1 kohm, about 0.4 V swing at ss and 1.08 V
+* xrl    1.5 kohm, about 0.5 V swing at ss and 1.08 V, 0.7 mW a latch at tt
 * xs, xh 4 um, about 25 uA/um at ss_cold with the tail near 0.2 V
 * xcs    6 um, keeps the tail low while the tank is at its 1.1 V peak
 
@@ -67,7 +86,7 @@ xch     tail_h clkb   vss    vss    sg13_lv_nmos w=6u   l=0.13u ng=3
 * CML to CMOS converter
 * ------------------------------------------------------------------------------
 
-.subckt div2_level in out vdd vss
+.subckt div2_level in out bias_n bias_p vdd vss
 
 * NMOS on the CML level, PMOS AC-coupled and self-biased
 xmn1    mid    in     vss    vss    sg13_lv_nmos w=3u   l=0.13u ng=1
@@ -79,33 +98,49 @@ xrf     mid    pgate  vss    rppd   w=0.5u l=38u
 * xmp1   9 um, mid swings about 0.01 to 0.93 V at ss_cold and 2.8 GHz
 * xrf    20 kohm, high-pass corner far below 2.4 GHz
 
-* second inverter AC-coupled and self-biased at its own trip point, so the
-* 50% phase keeps its duty whatever the DC level of mid
-xcc2    mid    gate2  cap_cmim w=6.32u l=6.32u
-xmn2    out    gate2  vss    vss    sg13_lv_nmos w=5u   l=0.13u ng=2
-xmp2    out    gate2  vdd    vdd    sg13_lv_pmos w=10u  l=0.13u ng=4
-xrf2    out    gate2  vss    rppd   w=0.5u l=38u
+* Second stage with its NMOS and PMOS gates coupled apart, each held at its
+* replica's threshold. An inverter self-biased at its trip point is in
+* subthreshold at ss_cold, where Vtn + |Vtp| is above vdd.
+xccn    mid    gate_n cap_cmim w=7u   l=7u
+xrgn    bias_n gate_n vss    rppd   w=0.5u l=19u
+xccp    mid    gate_p cap_cmim w=7u   l=7u
+xrgp    bias_p gate_p vss    rppd   w=0.5u l=19u
+xmn2    mid2   gate_n vss    vss    sg13_lv_nmos w=3u   l=0.13u ng=2
+xmp2    mid2   gate_p vdd    vdd    sg13_lv_pmos w=8u   l=0.13u ng=2
 
-* xmn2   5/10 um drive two gating pins and one TSPC clock gate
+* phase driver
+xmn3    out    mid2   vss    vss    sg13_lv_nmos w=8u   l=0.13u ng=2
+xmp3    out    mid2   vdd    vdd    sg13_lv_pmos w=18u  l=0.13u ng=4
+
+* xccn   73 fF against about 8 fF of gate, 10 kohm keeps the corner near 200 MHz
+* xmn3   8/18 um drive two NOR pins, a keeper and a TSPC clock gate (about
+*        90 fF) with 60 ps edges at ss_cold
 
 .ends div2_level
 
 * ------------------------------------------------------------------------------
-* Gating NAND and 50 fF driver
+* Phase keeper
+* ------------------------------------------------------------------------------
+
+.subckt div2_keeper in out vdd vss
+xn      out    in     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp      out    in     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u ng=1
+.ends div2_keeper
+
+* ------------------------------------------------------------------------------
+* Gating NOR and 50 fF driver
 * ------------------------------------------------------------------------------
 
 .subckt div2_gate a b out vdd vss
 
-* pin a sits next to the output, so its rising edge starts the pulse quickly
-xna     nand   a      nmid   vss    sg13_lv_nmos w=3u   l=0.13u ng=1
-xnb     nmid   b      vss    vss    sg13_lv_nmos w=3u   l=0.13u ng=1
-xpa     nand   a      vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1
-xpb     nand   b      vdd    vdd    sg13_lv_pmos w=2u   l=0.13u ng=1
+* pin b sits next to the output, so the pulse starts as soon as it falls
+xpa     stack  a      vdd    vdd    sg13_lv_pmos w=25u  l=0.13u ng=4
+xpb     out    b      stack  vdd    sg13_lv_pmos w=25u  l=0.13u ng=4
+xna     out    a      vss    vss    sg13_lv_nmos w=8.5u l=0.13u ng=2
+xnb     out    b      vss    vss    sg13_lv_nmos w=8.5u l=0.13u ng=2
 
-xdn     out    nand   vss    vss    sg13_lv_nmos w=4u   l=0.13u ng=2
-xdp     out    nand   vdd    vdd    sg13_lv_pmos w=8u   l=0.13u ng=2
-
-* xna/xpb set the pulse width by the NAND's fall against its rise, so the
-* LO duty follows the corner
+* xpa, xpb  25 um each, 90% of vdd within the pulse at ss_hot
+* xna, xnb  8.5 um, sized against the stack so the duty stays 24 to 26.5% over
+*           the corners
 
 .ends div2_gate

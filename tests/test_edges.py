@@ -296,10 +296,13 @@ class PostScriptTest(unittest.TestCase):
 class TogglePostTest(unittest.TestCase):
 
     # 4.9 GHz source, so the LO at 2.45 GHz and div16 at 306.25 MHz divide right
-    def run_post(self, lo_ratio=1, div16_ratio=8, folder_set=True, record=True):
+    def run_post(self, lo_ratio=1, div16_ratio=8, folder_set=True, record=True, weak=None):
         time, waves = four_phases(cycles=40)
-        waves = {"lo_i_p": [pulse(moment / lo_ratio, 100e-12, 0.25) for moment in time],
-                 "div16": divided(time, div16_ratio)}
+        waves["lo_i_p"] = [pulse(moment / lo_ratio, 100e-12, 0.25) for moment in time]
+        waves["div16"] = divided(time, div16_ratio)
+        if weak:
+            name, scale = weak
+            waves[name] = weaken(time, waves[name], 0, time[-1], scale)
         with tempfile.TemporaryDirectory() as folder:
             if record:
                 write_file(os.path.join(folder, "toggle_waves.txt"), time, waves)
@@ -320,6 +323,14 @@ class TogglePostTest(unittest.TestCase):
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         self.assertLess(float(figures["div16_ratio_error_pct"]), 0.5)
         self.assertLess(float(figures["lo_i_p_ratio_error_pct"]), 0.5)
+        self.assertAlmostEqual(float(figures["lo_peak_pct"]), 100.0, delta=1.0)
+        self.assertAlmostEqual(float(figures["lo_trough_pct"]), 0.0, delta=1.0)
+
+    def test_short_phase_reads_its_peak(self):
+        result = self.run_post(weak=("lo_q_n", 0.5))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["lo_peak_pct"]), 50.0, delta=1.0)
 
     def test_div16_off_by_two_fails(self):
         result = self.run_post(div16_ratio=4)

@@ -30,11 +30,20 @@ def measure(folder, vdd):
         except edges.WaveError as error:
             raise PostError(f"{name}: {error}") from error
         figures[f"{name}_ratio_error_pct"] = 100.0 * edges.ratio_error(measured, f_src / ratio)
+
+    # worst cycle of the four phases, printed beside the row's ratios
+    try:
+        peak, trough = edges.swing(time, waves, level)
+    except edges.WaveError as error:
+        raise PostError(str(error)) from error
+    figures["lo_peak_pct"] = 100.0 * peak / vdd
+    figures["lo_trough_pct"] = 100.0 * trough / vdd
     return figures
 
 
 def judge(figures):
-    wrong = [name for name, value in figures.items() if value > 100.0 * RATIO_TOLERANCE]
+    wrong = [name for name, value in figures.items()
+             if name.endswith("_ratio_error_pct") and value > 100.0 * RATIO_TOLERANCE]
     return f"division is wrong ({', '.join(wrong)})" if wrong else None
 
 
