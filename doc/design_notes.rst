@@ -592,7 +592,8 @@ give pulses of only 0.14 to 0.16 V at ss_hot and ss_cold, so toggle_division
 is met at tt and ff_cold only. The pulse width is set by the NAND's fall
 against its rise, so the LO duty follows the corner (36.4% at tt, 18.6 to
 20.8% at ss_hot, quad bench nominal), and 20 mismatch samples at tt give
-5.85 degrees and 34.2 to 38.3% at mean plus three sigma. Not fixed yet.
+5.85 degrees and 34.2 to 38.3% at mean plus three sigma. Fixed by the NOR
+gating of notes 4.17 and 4.18.
 
 4.12 CML pulse gates lose the pulse in the converter
 ----------------------------------------------------
@@ -624,6 +625,88 @@ duty), but at ss_cold the NOR path runs about 70 ps behind the NAND and the
 average collapses. The pulse must therefore reach the 50 fF driver through
 at most one CMOS stage, or through a stage whose gain stays differential.
 Not fixed yet.
+
+4.14 Select timing of clock-set pulses
+--------------------------------------
+
+A 25% pulse whose edges are both set by the tank clock needs a select that
+is steady over the selected clock half and changes only in the other half.
+In a toggle-like run at 5.6 GHz the CML master nodes cross 34 to 40 ps after
+the rising crossing of tank_p at ss_cold and 28 to 30 ps at ff_cold, but the
+50% CMOS phases behind the converter cross 127 to 141 ps after it at ss_cold
+and 69 to 71 ps at ff_cold. That spread is wider than the 89 ps half
+period, so no fixed pairing of a 50% phase with a clock half keeps the
+select out of the selected half at every corner. Not pursued.
+
+4.15 Split-bias tank stage
+--------------------------
+
+An inverter whose NMOS and PMOS gates are each coupled from clk_p by a
+cap_cmim and held at a diode replica's voltage was tried as the first stage
+of a full-swing 5 GHz clock. With separate replicas (a 2 um NMOS fed from
+vdd and a 4 um PMOS fed to vss, each through about 13 kohm), 10 kohm gate
+resistors and 73 fF couplers, a 4/8 um stage swung 0.05 to 1.06 V at
+ss_cold and 5.6 GHz, but the taper behind it reached only 0.42 V there,
+because each stage takes 40 to 50 ps at ss_cold, and the couplers took the
+source's swing from 0.26 to 0.23 V peak. Retiming the 50% phases by
+clocked inverters behind that clock gave 50 to 80% of vdd and 20.4 degrees
+at ff_cold and no output at ss_cold. Not kept.
+
+4.16 The CML ring free-runs without a tank swing
+------------------------------------------------
+
+With the source amplitude held at zero for the first 4 ns, both clock pairs
+sit at the 0.8 V tank level and both tails of every latch conduct. At
+ff_cold the ring then oscillates on its own (q0 crossed vdd/2 17 times
+between 0.5 and 4 ns), while at tt it stays still. A 4 or 5 um hold tail
+kept the ring still at ff_cold but stopped the division at ss_hot and
+5.6 GHz. Tail sizing alone cannot meet both conditions. Not fixed yet.
+
+4.17 Static NAND gating against a single NOR stage
+--------------------------------------------------
+
+With ideal 50% inputs of 40 ps edges and a 102 ps overlap, a NAND and an
+inverter into 50 fF widen the pulse to 115 to 150 ps and reach full swing
+at ss_cold only when the NAND's rise is slow, so the width follows the
+ratio of NAND rise to fall. A single NOR of the opposite phases (series
+PMOS of 32 um) forms the overlap as 100 to 105 ps at all four corners with
+40 ps inputs and 92 to 108 ps with 80 ps inputs. Every 25% phase is now one
+NOR stage of the opposite 50% phases into its load (note 4.18).
+
+4.18 Converter second stage held at its thresholds
+--------------------------------------------------
+
+The self-biased second converter stage (note 4.10) sits in subthreshold at
+ss_cold and gave 50% phases with 60 to 90 ps edges, too slow for the NOR.
+Its NMOS and PMOS gates are now coupled apart from the first stage's output
+and held at the voltages of a shared NMOS and PMOS replica, a phase driver
+(8/18 um) follows, and weak cross-coupled inverters join each pair of
+complementary phases, so that both edges of a 50% phase come from one
+mirrored transition and its duty stays near 50%. The latch loads went from
+1 to 1.5 kohm (0.46 mW less at tt, division kept at 5.6 GHz at every
+corner). With the NOR's late input next to its output (25 um per PMOS,
+8.5 um NMOS), the nominal quad bench gives 23.7 to 26.0% duty and 0.64 to
+0.85 degrees at the four corners, and the toggle bench divides at every
+corner (div16 within 0.061%). The chain takes 6.84 mW at tt (quad bench,
+TSPC included), against 4.85 mW before, so it exceeds the 4 mW aimed at.
+Variants with a smaller NOR or converter (down to 6.4 mW) lost swing or
+duty at ss_hot, where the phases peak at 0.97 to 0.98 V, about 90% of vdd.
+A converter with a DCVSL first stage widened the duty to 31 to 33% and
+miscounted div16 in 18 of 20 mismatch samples at ss_hot. Not kept.
+
+4.19 Mismatch of the converter
+------------------------------
+
+With 20 mismatch samples the new chain gives 8.80 degrees of phase error
+and 21.8 to 30.6% duty at mean plus and minus three sigma at ss_hot (quad
+bench). Turning off the mismatch of all but one group of devices (the kit's
+mm_ok, in a scratch copy) left 1.5 to 5.0 degrees with only the converters
+drawn, 0.6 to 3.6 with only the NORs, 0.2 to 2.3 with only the latches and
+0.2 to 1.9 with only the keepers. The first stage senses the single-ended
+CML level on its slow edge, so its threshold mismatch becomes timing error.
+Splitting the converter and NOR devices into separate instances, which
+averages the kit's per-instance length draw, gave 9.18 degrees and lower
+swing. Not fixed yet.
 
 5. Drawn core
 =============
