@@ -592,7 +592,8 @@ give pulses of only 0.14 to 0.16 V at ss_hot and ss_cold, so toggle_division
 is met at tt and ff_cold only. The pulse width is set by the NAND's fall
 against its rise, so the LO duty follows the corner (36.4% at tt, 18.6 to
 20.8% at ss_hot, quad bench nominal), and 20 mismatch samples at tt give
-5.85 degrees and 34.2 to 38.3% at mean plus three sigma. Fixed by the NOR
+5.85 degrees and 34.2 to 38.3% at mean plus three sigma. The swing and the
+duty that followed the corner were fixed by the NOR
 gating of notes 4.17 and 4.18.
 
 4.12 CML pulse gates lose the pulse in the converter

@@ -138,6 +138,14 @@ class ValidTest(unittest.TestCase):
         with self.assertRaises(lo.NeverValid):
             lo.valid_from(time, wave, vdd, 40e-9)
 
+    def test_glitch_before_a_pause_is_not_valid(self):
+        vdd = 1.2
+        time = grid(40e-9, 5e-12)
+        wave = self.square(time, 0.4e-9, 0.0, vdd)
+        wave = [0.0 if 2.5e-9 < t < 15e-9 else v for t, v in zip(time, wave)]
+        self.assertAlmostEqual(lo.valid_from(time, wave, vdd, 40e-9) * 1e9,
+                               15.2, delta=0.45)
+
     def test_stopped_phase_is_never_valid(self):
         vdd = 1.2
         time = grid(40e-9, 5e-12)

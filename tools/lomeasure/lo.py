@@ -98,7 +98,11 @@ class NeverValid(MeasureError):
 
 def valid_from(time, values, vdd, stop):
     """Start of the first cycle from which every cycle up to stop reaches 10%
-    and 90% of vdd."""
+    and 90% of vdd.
+
+    A cycle longer than 1.5 median periods is a pause, for example between
+    a power-up glitch and the start of the tank, and never counts as valid.
+    """
     edges = [t for t in crossings(time, values, vdd / 2) if t <= stop]
     if len(edges) < MIN_CYCLES + 1:
         raise MeasureError("phase does not toggle")
@@ -106,6 +110,7 @@ def valid_from(time, values, vdd, stop):
     if stop - edges[-1] > 2 * periods[len(periods) // 2]:
         raise NeverValid("phase stops toggling %.3g s before %.3g s"
                          % (stop - edges[-1], stop))
+    longest = 1.5 * periods[len(periods) // 2]
     good_from = None
     k = 0
     for start, end in zip(edges, edges[1:]):
@@ -117,7 +122,7 @@ def valid_from(time, values, vdd, stop):
             high = max(high, values[j])
             low = min(low, values[j])
             j += 1
-        if high >= 0.9 * vdd and low <= 0.1 * vdd:
+        if high >= 0.9 * vdd and low <= 0.1 * vdd and end - start <= longest:
             if good_from is None:
                 good_from = start
         else:
