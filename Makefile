@@ -65,7 +65,7 @@ step: setup
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS       := ss_cold_hv,ff_hot_lv
-CROSSING_BENCHES := reg amp lut quad core
+CROSSING_BENCHES := reg amp lut quad toggle core
 
 crossings: setup rtl pex
 	@status=0; for bench in $(CROSSING_BENCHES); do \

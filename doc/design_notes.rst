@@ -825,14 +825,20 @@ core extracted) gave the figures below, failures included.
      - 1.18 (fails 2.5)
    * - quad
      - phase error, duty (nominal)
-     - 0.38 deg, 37.7 to 37.9% (fails)
-     - 0.70 deg, 34.0 to 34.5% (fails)
+     - 0.67 deg, 25.7 to 25.9%
+     - 0.92 deg, 25.0 to 25.5%
+   * - toggle
+     - div16 error at 5.6 GHz, worst phase peak
+     - 0.0013%, 102.4% of vdd
+     - 0.042%, 95.3% of vdd
    * - core
      - small-signal span at code 100
      - 966 MHz
      - 837 MHz
 
 The amplitude loop overshoots by 27.4% at ss_cold_hv, so it is listed in
-``signoff/pending`` as the crossing case crossing_amp. The lut and quad
-failures are those of the locked corners. The whole circuit at the
-crossings (``make crossings-lo``) was not run.
+``signoff/pending`` as the crossing case crossing_amp. The lut failures
+are those of the locked corners. The whole circuit at the
+crossings (``make crossings-lo``) was not run. The quad and toggle rows
+are of the divider of note 4.18 (commit e4d5547); the earlier divider gave
+37.7 to 37.9% duty at ss_cold_hv and 34.0 to 34.5% at ff_hot_lv.
