@@ -707,7 +707,10 @@ drawn, 0.6 to 3.6 with only the NORs, 0.2 to 2.3 with only the latches and
 CML level on its slow edge, so its threshold mismatch becomes timing error.
 Splitting the converter and NOR devices into separate instances, which
 averages the kit's per-instance length draw, gave 9.18 degrees and lower
-swing. Not fixed yet.
+swing. A latch offset of 0.5% in place of 1.3% gave 8.37 degrees, and the
+first two converter stages at 0.2 um length with their widths scaled to keep
+the current (2.3 times the area) loaded the latch nodes so far that no
+sample divided at ss_hot. Not fixed yet.
 
 5. Drawn core
 =============
