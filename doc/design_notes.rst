@@ -710,7 +710,13 @@ averages the kit's per-instance length draw, gave 9.18 degrees and lower
 swing. A latch offset of 0.5% in place of 1.3% gave 8.37 degrees, and the
 first two converter stages at 0.2 um length with their widths scaled to keep
 the current (2.3 times the area) loaded the latch nodes so far that no
-sample divided at ss_hot. Not fixed yet.
+sample divided at ss_hot. A finer split of the mismatch (one stage at a
+time, ss_hot) left 1.26 degrees of sigma with only the second stage drawn,
+0.86 with only the first, 0.75 with only the NOR PMOS, 0.59 with only the
+phase driver and 0.43 with only the NOR NMOS, so no single stage sets it.
+A second stage of twice the width in two instances, with 120 fF couplers,
+gave 7.72 degrees, 21.9 to 28.5% duty and 0.38 mW more at tt. Not fixed
+yet.
 
 5. Drawn core
 =============
