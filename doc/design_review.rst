@@ -212,8 +212,11 @@ is given and the row stands in ``signoff/pending``.
      - The divide-by-two is now a tail-less CML latch ring clocked by the
        tank through 60 ohm (design notes 4.8 to 4.10). It divides at
        5.6 GHz from a 0.30 V tank at every corner, and div16 counts every
-       edge. The static 25% gating after it still gives only 0.15 V pulses
-       at ss_hot and ss_cold (notes 4.11 to 4.13), so the row is open.
+       edge. Each 25% phase is now one NOR stage of the opposite 50%
+       phases, fed by a converter whose second stage is held at its
+       thresholds by replicas (notes 4.17 and 4.18), and the toggle row is
+       met at every corner (div16 within 0.061%). A planted fault (slave
+       latch clocked by the master's phase) is caught by that row.
      - own row ``toggle.div16_ratio_error_pct`` (toggle bench, every
        corner), lo bench at every corner
    * - V2
@@ -221,10 +224,11 @@ is given and the row stands in ``signoff/pending``.
        multiplies the per-instance length mismatch: 10.4 degrees at three
        sigma at tt.
      - fatal
-     - Not fixed. The CML ring gives exact quarter-period phases, but the
-       CMOS conversion and NAND gating set the duty (36% at tt) and the
-       phase error (5.85 degrees at three sigma, tt). Forming the pulses
-       in the CML domain lost them in the converters (note 4.12). Open.
+     - Partly fixed. The NOR gating gives 23.7 to 26.0% duty and 0.64 to
+       0.85 degrees nominal at the four corners, with phases near 90% of
+       vdd at ss_hot (note 4.18). With 20 samples the converter stages
+       and NORs together give 8.80 degrees and 21.8 to 30.6% at three
+       sigma at ss_hot, and no single stage sets it (note 4.19). Open.
      - ``quad.phase_error_deg``, ``quad.duty_min_pct``,
        ``quad.duty_max_pct`` with 20 samples at every corner
    * - V3
