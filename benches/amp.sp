@@ -4,9 +4,9 @@
 * Stimulus
 * ==============================================================================
 
-* The step comes once the start-up overshoot has decayed at every corner:
-* at ss_cold the tank starts near 170 ns and its envelope still falls by
-* about 1% in 10 ns at 300 ns.
+* The step comes once the regulator and the loop have settled at every
+* corner. At ss_hot vreg is still 10 mV low at 300 ns and the envelope
+* still falls.
 .param tstep = 450n
 .param tstop = 650n
 .csparam tstop = {tstop}
@@ -42,7 +42,8 @@ ikick   tank_p  tank_n  dc 0 trrandom(2 40p 0 1.12u 0)
 x_reg   vdd     0       en      ref_reg vreg    regulator
 * Loop supply through its own meter
 vamp    vdd     vdd_amp 0
-x_amp   vdd_amp 0       en      ref_amp vreg    tank_p  tank_n  vbias   amp_loop
+x_amp   vdd_amp 0       en      ref_amp vreg    tank_p  tank_n  vbias   tune
++       code2   code1   code0   amp_loop
 x_ind   tank_p  tank_n  vreg    tank_inductor
 x_core  tank_p  tank_n  vbias   tune    code2   code1   code0   codeb2  codeb1
 +       codeb0  0       vco_core

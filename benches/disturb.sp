@@ -69,7 +69,8 @@ ikick   tank_p tank_n dc 0 trrandom(2 40p 0 1.12u 0)
 * ------------------------------------------------------------------------------
 
 xreg    vdd 0 en ref_reg vreg regulator
-xamp    vdd 0 en ref_amp vreg tank_p tank_n vbias amp_loop
+xamp    vdd 0 en ref_amp vreg tank_p tank_n vbias vtune bank2 bank1 bank0
++       amp_loop
 xind    tank_p tank_n vreg tank_inductor
 xcore   tank_p tank_n vbias vtune bank2 bank1 bank0 bankb2 bankb1 bankb0 0
 +       vco_core

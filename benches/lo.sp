@@ -12,10 +12,12 @@
 
 * vtune moves at 5 V/us (125 mV a reference period), no faster than a tuning
 * loop moves it. Each end of the control range is read after t_settle, five
-* time constants of the slowest bias node.
+* time constants of the slowest bias node. en rises 35 ns after vdd and vref
+* are up, the time the amplitude loop's precharge needs through the vref
+* pin's 1 kohm.
 .param t_power      = 5n
-.param t_en         = 10n
-.param t_search_end = 790n
+.param t_en         = 40n
+.param t_search_end = 820n
 .param vtune_slew   = 5e6
 .param t_settle     = 60n
 .param t_window     = 20n

@@ -81,18 +81,22 @@ rp_inductor = tank.parallel_resistance(inductance, resistance, F_LOW)
 # Start-up bias
 # ------------------------------------------------------------------------------
 
-# vbias while en is low, with the rail still discharged. The tank starts
-# from this value, because the detector and its replica draw from vreg and
-# hold the integrator still until the rail is up.
+# vbias while en is low, with the rail still discharged. The loop holds it
+# until vreg is up, less the step that en takes off it.
 deck = header + """
 .include %s
-xamp vdd 0 en vref vreg tank_p tank_n vbias amp_loop
+xamp vdd 0 en vref vreg tank_p tank_n vbias vtune bank2 bank1 bank0
++ amp_loop
 vdd vdd 0 %g
 ven en 0 0
 vref vref 0 0.8
 vreg vreg 0 0
 vtp tank_p 0 0
+vvt vtune 0 0.5
 vtn tank_n 0 0
+vb2 bank2 0 0
+vb1 bank1 0 0
+vb0 bank0 0 0
 .control
 op
 echo "start $&v(vbias)"
@@ -100,7 +104,7 @@ echo "start $&v(vbias)"
 .end
 """ % (loop_path, vdd)
 v_start = spice.run(deck, folder, "start", "start")[0][0]
-if not 0.3 < v_start < vdd:
+if not 0.3 < v_start <= vdd + 1e-3:
     raise SystemExit("lut: start-up bias %g V out of range" % v_start)
 
 # ------------------------------------------------------------------------------
@@ -169,7 +173,7 @@ for tag, vds in (("lo", V_DRAIN - 0.02), ("mid", V_DRAIN),
 vd d 0 %g
 vg g 0 %g
 .control
-dc vg 0.2 1.2 0.005
+dc vg 0.2 1.4 0.005
 let id = -i(vd)
 wrdata finger_%s.txt id
 .endc

@@ -89,7 +89,8 @@ ikick   tank_p tank_n pwl(0 0 2n 0 2.05n 200u 2.1n 0)
 * VCO on a forced rail
 * ==============================================================================
 
-xamp    vdd_amp vss en vref vreg tank_p tank_n vbias amp_loop
+xamp    vdd_amp vss en vref vreg tank_p tank_n vbias vtune bank2 bank1 bank0
++       amp_loop
 xind    tank_p tank_n vreg tank_inductor
 xcore   tank_p tank_n vbias vtune bank2 bank1 bank0 bankb2 bankb1 bankb0 vss
 +       vco_core

@@ -34,7 +34,7 @@ ikick   tank_p tank_n dc 0 trrandom(2 40p 0 1.12u 0)
 * ------------------------------------------------------------------------------
 
 xreg    vdd 0 en vref vreg regulator
-xamp    vdd 0 en vref vreg tank_p tank_n vbias amp_loop
+xamp    vdd 0 en vref vreg tank_p tank_n vbias vtune high low low amp_loop
 xind    tank_p tank_n vreg tank_inductor
 xcore   tank_p tank_n vbias vtune high low low low high high 0 vco_core
 xbuf_p  tank_p clk_p vdd 0 vco_buffer

@@ -12,7 +12,8 @@
 * ------------------------------------------------------------------------------
 
 xreg    vdd vss en_i vref vreg regulator
-xamp    vdd vss en_i vref vreg tank_p tank_n vbias amp_loop
+xamp    vdd vss en_i vref vreg tank_p tank_n vbias vtune bank2 bank1 bank0
++       amp_loop
 xind    tank_p tank_n vreg tank_inductor
 xcore   tank_p tank_n vbias vtune bank2 bank1 bank0 bankb2 bankb1 bankb0 vss
 +       vco_core

@@ -25,9 +25,10 @@ xrs_n   src_n   vss     vss rppd w=10u l=1.9u
 xcg_p   tank_n  gate_p  cap_cmim w=14.1u l=14.1u
 xcg_n   tank_p  gate_n  cap_cmim w=14.1u l=14.1u
 
-* 15 kohm: 4.5 ns with the coupling cap, well above the amplitude loop band
-xrg_p   gate_p  vbias   vss rppd w=0.5u l=28u
-xrg_n   gate_n  vbias   vss rppd w=0.5u l=28u
+* 7.5 kohm: 3 ns with the coupling cap, so a vbias move reaches the gates
+* before the envelope has followed a bank or vtune step far
+xrg_p   gate_p  vbias   vss rppd w=0.5u l=14u
+xrg_n   gate_n  vbias   vss rppd w=0.5u l=14u
 
 * ------------------------------------------------------------------------------
 * Varactor pair
@@ -51,43 +52,46 @@ xrv_n   var_n   vss     vss rppd w=0.5u l=9.5u
 * Unit: 35 fF MIM each side, 11u switch for branch Q of about 30 at ss.
 * Bottom plates go to codeb through rppd, so an off switch has its
 * junctions reverse biased at vdd and an on switch sees full gate drive.
+* A switch turns on with its plates still at vreg and passes a state of
+* 18% more tank loss until they discharge. 10 kohm halves that time and
+* evens the loss per code, for 3 to 6% more loss at every code.
 xcb0a_p tank_p  b0a_p   cap_cmim w=4.8u l=4.8u
 xcb0a_n tank_n  b0a_n   cap_cmim w=4.8u l=4.8u
 xsb0a   b0a_p   code0   b0a_n vss sg13_lv_nmos w=11u l=0.13u ng=4
-xrb0a_p b0a_p   codeb0  vss rppd w=0.5u l=38u
-xrb0a_n b0a_n   codeb0  vss rppd w=0.5u l=38u
+xrb0a_p b0a_p   codeb0  vss rppd w=0.5u l=19u
+xrb0a_n b0a_n   codeb0  vss rppd w=0.5u l=19u
 
 xcb1a_p tank_p  b1a_p   cap_cmim w=4.8u l=4.8u
 xcb1a_n tank_n  b1a_n   cap_cmim w=4.8u l=4.8u
 xsb1a   b1a_p   code1   b1a_n vss sg13_lv_nmos w=11u l=0.13u ng=4
-xrb1a_p b1a_p   codeb1  vss rppd w=0.5u l=38u
-xrb1a_n b1a_n   codeb1  vss rppd w=0.5u l=38u
+xrb1a_p b1a_p   codeb1  vss rppd w=0.5u l=19u
+xrb1a_n b1a_n   codeb1  vss rppd w=0.5u l=19u
 xcb1b_p tank_p  b1b_p   cap_cmim w=4.8u l=4.8u
 xcb1b_n tank_n  b1b_n   cap_cmim w=4.8u l=4.8u
 xsb1b   b1b_p   code1   b1b_n vss sg13_lv_nmos w=11u l=0.13u ng=4
-xrb1b_p b1b_p   codeb1  vss rppd w=0.5u l=38u
-xrb1b_n b1b_n   codeb1  vss rppd w=0.5u l=38u
+xrb1b_p b1b_p   codeb1  vss rppd w=0.5u l=19u
+xrb1b_n b1b_n   codeb1  vss rppd w=0.5u l=19u
 
 xcb2a_p tank_p  b2a_p   cap_cmim w=4.8u l=4.8u
 xcb2a_n tank_n  b2a_n   cap_cmim w=4.8u l=4.8u
 xsb2a   b2a_p   code2   b2a_n vss sg13_lv_nmos w=11u l=0.13u ng=4
-xrb2a_p b2a_p   codeb2  vss rppd w=0.5u l=38u
-xrb2a_n b2a_n   codeb2  vss rppd w=0.5u l=38u
+xrb2a_p b2a_p   codeb2  vss rppd w=0.5u l=19u
+xrb2a_n b2a_n   codeb2  vss rppd w=0.5u l=19u
 xcb2b_p tank_p  b2b_p   cap_cmim w=4.8u l=4.8u
 xcb2b_n tank_n  b2b_n   cap_cmim w=4.8u l=4.8u
 xsb2b   b2b_p   code2   b2b_n vss sg13_lv_nmos w=11u l=0.13u ng=4
-xrb2b_p b2b_p   codeb2  vss rppd w=0.5u l=38u
-xrb2b_n b2b_n   codeb2  vss rppd w=0.5u l=38u
+xrb2b_p b2b_p   codeb2  vss rppd w=0.5u l=19u
+xrb2b_n b2b_n   codeb2  vss rppd w=0.5u l=19u
 xcb2c_p tank_p  b2c_p   cap_cmim w=4.8u l=4.8u
 xcb2c_n tank_n  b2c_n   cap_cmim w=4.8u l=4.8u
 xsb2c   b2c_p   code2   b2c_n vss sg13_lv_nmos w=11u l=0.13u ng=4
-xrb2c_p b2c_p   codeb2  vss rppd w=0.5u l=38u
-xrb2c_n b2c_n   codeb2  vss rppd w=0.5u l=38u
+xrb2c_p b2c_p   codeb2  vss rppd w=0.5u l=19u
+xrb2c_n b2c_n   codeb2  vss rppd w=0.5u l=19u
 xcb2d_p tank_p  b2d_p   cap_cmim w=4.8u l=4.8u
 xcb2d_n tank_n  b2d_n   cap_cmim w=4.8u l=4.8u
 xsb2d   b2d_p   code2   b2d_n vss sg13_lv_nmos w=11u l=0.13u ng=4
-xrb2d_p b2d_p   codeb2  vss rppd w=0.5u l=38u
-xrb2d_n b2d_n   codeb2  vss rppd w=0.5u l=38u
+xrb2d_p b2d_p   codeb2  vss rppd w=0.5u l=19u
+xrb2d_n b2d_n   codeb2  vss rppd w=0.5u l=19u
 
 * ------------------------------------------------------------------------------
 * Fixed capacitance

@@ -13,7 +13,10 @@ through DC and AC sweeps at the corner, builds the table of gm/ID, go/ID and
 the per-finger Cgs, Cdb and Cgd, reads the finger count N and the source
 resistor from the core's netlist, and prints the two sizing conditions of
 the specification. The start-up point has the gates and drains at 0.8 V,
-because vbias starts at vreg.
+because vbias is precharged to vref while en is low. When en rises, the
+amplitude loop takes about 0.2 vdd off that precharge, so the pair really
+starts from 0.55 to 0.65 V, close to its settled bias, and the ratio there
+is lower than the one printed.
 
 The figures below come from the lut bench on the schematic (run of
 2026-12-25, ``signoff sim signoff/lerwick_lo.toml lut``), at tt and at the

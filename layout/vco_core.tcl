@@ -25,9 +25,9 @@ set switch_w    2.75
 set switch_nf   4
 set rs_w        10      ;# source resistors
 set rs_l        1.9
-set rg_l        28      ;# gate bias resistors, 0.5 um wide
+set rg_l        14      ;# gate bias resistors, 0.5 um wide
 set rv_l        9.5     ;# varactor bias resistors
-set rb_l        38      ;# bank bias resistors
+set rb_l        19      ;# bank bias resistors
 set cap_var     36.5
 set cap_gate    14.1
 set cap_fixed   14.3
