@@ -242,6 +242,166 @@ set point conflict for this pair, because the rule counts the gate-driven
 Gm of a side while the oscillation sees it through the gate coupling
 (about 0.75) and near threshold at the set point.
 
+1.16 A bank switch turns on through a lossy state
+-------------------------------------------------
+
+An AC run of the whole tank (pair off, tt, vtune 0.4 V) gave the
+differential loss against the gate voltage of the bit-1 switches with
+their plates at 0 V. The loss is 1.96 mS with the switches off and 2.04 mS
+with them on, but it peaks at 2.33 mS (18% more) at a gate voltage of
+0.5 V, where the on-resistance matches the units' reactance. An off
+switch has its plates at vreg, so when its bit rises the switch starts at
+a gate-source voltage of vdd minus vreg (0.28 V at ss) and crosses that
+peak while the 20 kohm bias resistors discharge the plates. In the
+disturb bench at ss_cold the swing fell by 0.05 to 0.07 V within 2 ns of
+every bit that turned on. The bank bias resistors are now 10 kohm, which
+halves the crossing and brings the loss per unit from 0.040 to 0.029 mS,
+for 3 to 6% more loss at every code (AC run, tt).
+
+1.17 Start-up overshoot from a precharge at vref
+------------------------------------------------
+
+With vbias precharged to vref by a PMOS switch and the push path held
+until vreg is up (notes 1.10 and 1.13), the tank started within 50 ns of
+the rail at every corner, but from a bias 0.1 to 0.2 V above its settled
+value. At ff_cold the swing reached 0.54 V and the drain 1.334 V (amp
+bench), and at tt the loop was still removing the excess 150 ns later,
+so that the first bank switches found it sliding down (least swing
+0.251 V, disturb bench, tt). A capacitor from enb onto vbias now takes
+about 0.2 vdd off the precharge when en rises. The step grows with vdd,
+as the settled bias falls over the corners (0.70 V at ss_cold, 0.58 V at
+ff_cold). With it the drain peak in the amp bench at ff_cold fell to
+1.259 V.
+
+1.18 A loop fast enough for the disturbances overshoots at ff_cold
+------------------------------------------------------------------
+
+The transconductor of note 1.12 (about 0.1 mS) overshot a 5% vref step by
+37.3% at ff_cold (amp bench), because the pair's swing moves fastest
+with vbias there. Half that transconductance gave 21.7%, a third 13.2%
+(9.7% with the larger vbias capacitance of note 1.17), and half with that
+capacitance 14.4%. The loop keeps half (25 kohm between the tails), and
+the fast disturbances are left to the feedforward of note 1.19.
+
+1.19 Feedforward of the bank code and of vtune
+----------------------------------------------
+
+A capacitor from each bank bit line onto vbias, weighted 1:2:4 like the
+units, moves the gate bias within the same cycle as the loss, and the
+integrator keeps the step. The loss change per unit came from the AC
+run of note 1.16. The capacitor from vtune of note 1.12 now also has to
+follow the varactor's nonlinear C-V, whose loss changes most near vsearch.
+The least swing in the disturb bench over its first 440 ns (bank switches
+and the vtune moves, runs outside signoff with the bench's own header)
+went as follows, each with the loop of note 1.18 unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Corner
+     - Least swing (V)
+     - Drain peak (V)
+   * - loop of note 1.12 with bank feedforward, 53 fF a unit
+     - ss_cold
+     - 0.282
+     - 1.294
+   * - the same
+     - tt
+     - 0.251
+     - 1.300
+   * - precharge step of note 1.17, loop at a third
+     - ss_cold
+     - 0.227
+     - 1.266
+   * - loop at half
+     - ss_cold
+     - 0.249
+     - 1.284
+   * - 10 kohm bank resistors, feedforward 38 fF a unit
+     - ss_cold
+     - 0.242
+     - 1.279
+   * - the same
+     - tt
+     - 0.310
+     - 1.303
+   * - the same
+     - ff_cold
+     - 0.266
+     - 1.316
+   * - replica 1.1 um, vtune feedforward 450 fF, 30 fF a unit
+     - ss_cold
+     - 0.295
+     - 1.297
+   * - the same
+     - ff_cold
+     - 0.373
+     - 1.330
+   * - replica 1.0 um, vtune feedforward 560 fF
+     - ss_cold
+     - 0.290
+     - 1.287
+   * - the same
+     - ff_cold
+     - 0.300
+     - 1.300
+
+With 560 fF the downward vtune move overcorrected at ff_cold and the
+upward move still undercorrected at ss_cold, because the swing's
+sensitivity to vbias differs by about two between those corners while
+the feedforward is fixed.
+
+1.20 A hold switch on one side of a mirror moved the set point
+--------------------------------------------------------------
+
+The push mirror's output device had the vreg-gated hold switch in its
+source and its diode had none. While vreg was below about 0.75 V the
+switch degenerated the output by a few tens of mV, so the loop settled at
+a swing lower by up to 0.05 V, which rose as the regulator settled. At
+ss_cold, where the regulator takes about 200 ns to settle, the swing
+slid from 0.41 to 0.32 V before the first bank switch (disturb bench).
+The pull side, which had no switch, also dragged vbias down during the
+rail ramp while the push side was starved. Every mirror device now has
+its own switch gated by vreg, so the loop is frozen during the ramp and
+its set point no longer follows vreg. With a 1.0 um replica the least
+swing at ss_cold rose from 0.290 to 0.322 V.
+
+1.21 Third amplitude-loop attempt at the four corners
+-----------------------------------------------------
+
+The loop taken has the transconductor of note 1.18, the hold switches of
+note 1.20, a precharge step of 0.85 pF from enb, 500 fF of vtune
+feedforward, 30 fF a unit of bank feedforward and a replica of 0.8 um.
+The disturb bench over its whole record gave 0.336 V least swing at tt
+(drain 1.306 V), 0.310 V at ss_hot (1.295 V), 0.290 V at ss_cold
+(1.287 V) and 0.359 V at ff_cold (1.336 V), and the amp bench overshot by
+2.4 to 7.8% over the corners. At ss_cold the least swing follows the
+upward vtune move, where the linear feedforward lags the varactor's loss.
+At ff_cold the drain peak comes 1.5 ns after the 50 mV vdd step, when vreg
+rises by about 20 mV for 2 ns on top of a 0.44 V swing. A replica of
+0.9 um gave 0.306 V at ss_cold but 1.323 V at ff_cold in runs to 440 ns,
+so the set point's spread over the corners (0.40 V at ss_cold, 0.44 to
+0.49 V at ff_cold) leaves no single replica that meets both rows. With the
+amp bench's step at 300 ns it read 52% at ss_hot, because vreg was still
+10 mV low and the envelope still falling, so the step stays at 450 ns.
+
+1.22 Precharge through the vref pin
+-----------------------------------
+
+In the lo bench vref reaches its pin through 1 kohm and was up 5 ns
+before en. The precharge switch charged the 4.4 pF on vbias (filter,
+step, feedforward and the pair's gate network) only to 0.31 V by then,
+the step at en took it to 0.07 V, the loop slewed vbias up from there,
+and the tank started near 320 ns with a drain peak of 1.368 V (tt, run
+outside signoff). A PMOS switch barely conducts while vref is low, so an
+NMOS now sits beside it, and vbias then reaches 0.41 V by 5 ns after the
+ramp, still limited by the pin's 1 kohm and 4.4 pF. The bench now raises
+en 35 ns after vdd and vref are up, which the README states as an
+operating condition, and the tank then starts about 130 ns after en (tt,
+start-up deck). A precharge that draws no charge from the vref pin would
+remove that condition and was not built.
+
 2. Benches
 ==========
 

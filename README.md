@@ -39,7 +39,7 @@ The ports of `lerwick_lo` are listed below.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V core supply (1.08 to 1.32 V) and ground |
-| en | input | enable, active high, asynchronous; low resets the logic and turns the regulator off |
+| en | input | enable, active high, asynchronous; low resets the logic and turns the regulator off. Raise it at least 35 ns after vdd and vref are up, because vbias is precharged from the vref pin while en is low |
 | ref_clk | input | 40 MHz reference |
 | vref | input | 0.8 V reference for the regulator and the amplitude loop |
 | vtune | input | varactor control, 0.1 to 1.0 V, held at vsearch (benches/design.param) until done |
