@@ -96,10 +96,11 @@ xm_pmo  vbias   push_m  vdd     vdd     sg13_lv_pmos w=4u   l=2u    ng=2
 
 * vbias is precharged to vref while en is low. A PMOS switch alone barely
 * conducts while vref is still low after power-up, so an NMOS beside it
-* carries the first part of the charge. The capacitor goes to vss, because
+* carries the first part of the charge. 8 um each keep the switches well
+* below the vref pin's 1 kohm at ss, so 4.4 pF charge within 35 ns. The capacitor goes to vss, because
 * tied to vreg it drags vbias up with the rail ramp.
-xm_pre  vbias   en      vref    vdd     sg13_lv_pmos w=2u   l=0.13u ng=1
-xm_pren vbias   enb     vref    vss     sg13_lv_nmos w=2u   l=0.13u ng=1
+xm_pre  vbias   en      vref    vdd     sg13_lv_pmos w=8u   l=0.13u ng=2
+xm_pren vbias   enb     vref    vss     sg13_lv_nmos w=8u   l=0.13u ng=2
 xc_vb   vbias   vss     cap_cmim w=36.5u l=36.5u
 
 * enb falls when en rises and takes about 0.2 vdd off the precharge, so the

@@ -398,8 +398,15 @@ outside signoff). A PMOS switch barely conducts while vref is low, so an
 NMOS now sits beside it, and vbias then reaches 0.41 V by 5 ns after the
 ramp, still limited by the pin's 1 kohm and 4.4 pF. The bench now raises
 en 35 ns after vdd and vref are up, which the README states as an
-operating condition, and the tank then starts about 130 ns after en (tt,
-start-up deck). A precharge that draws no charge from the vref pin would
+operating condition. With 2 um switches the tank then reached 90% of its
+swing 139 ns after en at tt but 328 ns after en at ss_hot, where the
+switches' own resistance kept vbias near 0.55 V at en (lo bench). With
+8 um switches a start-up deck (the disturb deck with the lo bench's supply
+and en timing, 400 ns) gave 63 ns at tt, 177 ns at ss_hot, 189 ns at
+ss_cold and 40 ns at ff_cold, with drain peaks of 1.227 to 1.263 V.
+Doubling the transconductor's tails and degeneration to slew faster kept
+the tank from starting at ss_hot within 400 ns and was not kept. A
+precharge that draws no charge from the vref pin would
 remove that condition and was not built.
 
 2. Benches
