@@ -255,16 +255,24 @@ is given and the row stands in ``signoff/pending``.
      - The degenerated pair has an amplitude fold near 0.35 V, and the
        oscillation stopped after a vtune step in the push run.
      - fatal
-     - Not fixed (notes 1.6 to 1.9). The own row prints the least swing
-       through bank switches, a fast vtune move and rail steps.
+     - Partly fixed. The loop now gets feedforward from the bank bit
+       lines and from vtune onto vbias, is frozen until vreg is up, and
+       the bank bias resistors are 10 kohm (notes 1.16 to 1.21). The
+       least swing is 0.336 V at tt, 0.310 V at ss_hot and 0.359 V at
+       ff_cold, but 0.289 V at ss_cold, after the upward vtune move.
+       Three attempts are recorded (notes 1.6 to 1.15 and 1.21). Open.
      - own row ``disturb.swing_min_v`` (disturb bench, every corner)
    * - V6
      - The pair starts from a 0.5 V precharge, where the gm/ID rule does
        not hold, and the rule was evaluated at 0.8 V.
      - serious
-     - The lut bench now evaluates the rule at the bias that amp_loop
-       holds while en is low, with RP from an AC run of the whole tank
-       and its bias networks (0.89 at tt). Open.
+     - vbias is now precharged to vref through 8 um switches while en is
+       low, and a step from enb takes about 0.2 vdd off at en, so the pair
+       starts near its settled bias and the tank starts 40 to 190 ns after
+       en (notes 1.17 and 1.22). With RP from an AC run of the whole tank
+       the rule gives 1.60 to 2.07 over the corners at the locked 0.8 V
+       point. Three attempts to reach 2.5 are recorded (notes 1.11 and
+       1.15). Open.
      - ``lut.gm_ratio`` at every corner, ``lo.startup_ns``,
        ``lo.drain_peak_v``
    * - V7
