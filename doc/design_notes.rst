@@ -993,8 +993,8 @@ core extracted) gave the figures below, failures included.
      - 70.7 deg
    * - amp
      - envelope overshoot after a 5% vref step
-     - 27.4% (fails 20%)
-     - 18.8%
+     - 23.3% (fails 20%), drain 1.328 V
+     - 5.8%, drain 1.240 V
    * - lut
      - gm_ratio at the start-up bias
      - 0.36 (fails 2.5)
@@ -1012,8 +1012,10 @@ core extracted) gave the figures below, failures included.
      - 966 MHz
      - 837 MHz
 
-The amplitude loop overshoots by 27.4% at ss_cold_hv, so it is listed in
-``signoff/pending`` as the crossing case crossing_amp. The lut failures
+The amplitude loop of note 1.21 (commit 7cfef8d) overshoots by 23.3% at
+ss_cold_hv, and its start-up takes the drain to 1.328 V there, so it is
+listed in ``signoff/pending`` as the crossing case crossing_amp. The loop
+before it overshot by 27.4% there and 18.8% at ff_hot_lv. The lut failures
 are those of the locked corners. The whole circuit at the
 crossings (``make crossings-lo``) was not run. The quad and toggle rows
 are of the divider of note 4.18 (commit e4d5547); the earlier divider gave
