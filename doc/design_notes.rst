@@ -589,6 +589,16 @@ over 2 ns (a 1 ns ramp at 450 ns stopped ngspice with a time step too small
 at every corner), and the record ends at 650 ns. tt then gives 1.9% and
 ss_cold 1.4%.
 
+2.17 CI time with the NOR divider and the third loop
+----------------------------------------------------
+
+The clean-clone CI run of commit 7cfef8d spent 222 CPU-minutes in
+simulation, against 164 for commit 7f61024: lo 149.3 (109.8 before), amp
+30.9 (23.5), disturb 22.2 (14.6), quad 17.1 (14.9), toggle 2.0 and reg 0.7.
+The lo bench runs 30 ns longer for the later en, and its divider now has
+the NOR drivers, keepers and split-bias stages. The run took 51 minutes
+on 8 cores, with two amp runs of the crossings beside it. Not fixed yet.
+
 3. Search logic
 ===============
 
@@ -884,6 +894,17 @@ phase driver and 0.43 with only the NOR NMOS, so no single stage sets it.
 A second stage of twice the width in two instances, with 120 fF couplers,
 gave 7.72 degrees, 21.9 to 28.5% duty and 0.38 mW more at tt. Not fixed
 yet.
+
+4.20 A planted fault that stops the ring is not measured
+--------------------------------------------------------
+
+A patch that clocks the slave latch by clk_p, like the master, stops the
+ring, so no phase toggles in the toggle bench. The post script then exits
+with an error, and the clean-clone CI run of commit 7cfef8d counted the row
+as not measured under the fault, not as failed, so the fault check did not
+pass. The fault was taken out again. It needs the toggle post script to
+print a failing ratio for a phase that never toggles (its frequency is
+zero) while a missing or garbled record still fails the run.
 
 5. Drawn core
 =============

@@ -215,8 +215,9 @@ is given and the row stands in ``signoff/pending``.
        edge. Each 25% phase is now one NOR stage of the opposite 50%
        phases, fed by a converter whose second stage is held at its
        thresholds by replicas (notes 4.17 and 4.18), and the toggle row is
-       met at every corner (div16 within 0.061%). A planted fault (slave
-       latch clocked by the master's phase) is caught by that row.
+       met at every corner (div16 within 0.064%). A planted fault that
+       stops the ring leaves the row not measured rather than failed, so
+       it is not in yet (note 4.20).
      - own row ``toggle.div16_ratio_error_pct`` (toggle bench, every
        corner), lo bench at every corner
    * - V2

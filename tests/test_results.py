@@ -48,6 +48,17 @@ class ResultsTest(unittest.TestCase):
         self.assertEqual(lines[2], "| gain | >= 40 | dB | 45.5 | 41.25 | layout, schematic |")
         self.assertEqual(lines[3], "| noise | <= 3 |  | not measured |  |  |")
 
+    def test_sampled_row_reads_its_range_in_either_order(self):
+        for first, second in (("2.5", "8.75"), ("8.75", "2.5")):
+            text = ("row,where,value,unit,netlist\n"
+                    "noise,\"tt, 3sigma of 20 samples\",%s,,schematic\n"
+                    "noise,\"tt, 3sigma of 20 samples\",%s,,schematic\n" % (first, second))
+            with tempfile.TemporaryDirectory() as folder:
+                rows = results.rows_of(write(folder, "a.toml", CONFIG))
+                values = results.values_of(write(folder, "v.csv", text))
+            lines = results.table(rows, values, ("tt", "ss_hot"))
+            self.assertEqual(lines[3], "| noise | <= 3 |  | 2.5 to 8.75 |  | schematic |")
+
     def test_include_adds_rows(self):
         with tempfile.TemporaryDirectory() as folder:
             base = write(folder, "base.toml", CONFIG)

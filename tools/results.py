@@ -36,7 +36,12 @@ def rows_of(config):
 
 
 def values_of(path):
-    """{(row, corner): (value, netlist)} from a values.csv."""
+    """{(row, corner): (value, netlist)} from a values.csv.
+
+    A sampled row gives two values at a corner, mean minus and plus three
+    sigma, whose where reads "tt, 3sigma of 20 samples". Its value is the
+    pair (low, high).
+    """
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
@@ -48,7 +53,15 @@ def values_of(path):
                     value = float(record["value"])
                 except (TypeError, ValueError) as error:
                     raise ResultsError("%s: bad value %r" % (path, record["value"])) from error
-                found[(record["row"], record["where"])] = (value, record["netlist"])
+                corner, _, statistic = record["where"].partition(", ")
+                key = (record["row"], corner)
+                if not statistic:
+                    found[key] = (value, record["netlist"])
+                elif key in found:
+                    low, high = sorted((found[key][0][0], value))
+                    found[key] = ((low, high), record["netlist"])
+                else:
+                    found[key] = ((value, value), record["netlist"])
     except OSError as error:
         raise ResultsError("cannot read %s: %s" % (path, error)) from error
     if not found:
@@ -74,7 +87,10 @@ def table(rows, values, corners=CORNERS):
         for corner in corners:
             if (name, corner) in values:
                 value, view = values[(name, corner)]
-                cells.append("%.4g" % value)
+                if isinstance(value, tuple):
+                    cells.append("%.4g to %.4g" % value)
+                else:
+                    cells.append("%.4g" % value)
                 views.add(view)
             else:
                 cells.append("")
