@@ -113,8 +113,8 @@ xmn3    out    mid2   vss    vss    sg13_lv_nmos w=8u   l=0.13u ng=2
 xmp3    out    mid2   vdd    vdd    sg13_lv_pmos w=18u  l=0.13u ng=4
 
 * xccn   73 fF against about 8 fF of gate, 10 kohm keeps the corner near 200 MHz
-* xmn3   8/18 um drive two NOR pins, a keeper and a TSPC clock gate (about
-*        90 fF) with 60 ps edges at ss_cold
+* xmn3   8/18 um drive two NOR pins, a keeper and a TSPC clock gate, about
+*        90 fF
 
 .ends div2_level
 
