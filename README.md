@@ -23,11 +23,11 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, with the reason 
 | Block | File | Contents |
 |---|---|---|
 | regulator | circuits/regulator.spice | PMOS pass device, 5-transistor OTA with NMOS input pair, soft start, enable |
-| amp_loop | circuits/amp_loop.spice | peak detector biased at vref/2 against a replica at vref, error transconductor and 2 pF filter on vbias |
+| amp_loop | circuits/amp_loop.spice | peak detector biased at vref/2 against a replica at vref, error transconductor frozen until vreg is up, 2 pF filter on vbias precharged to vref, feedforward from the bank bits and vtune |
 | vco_core | circuits/vco_core.spice | cross-coupled pair with MIM-coupled gates and 56 ohm source resistors, AC-coupled varactor pair, 3-bit MIM bank, fixed MIM |
 | tank_inductor | circuits/tank_inductor.spice | lumped 2 nH, 3.08 ohm per half, Q = 10 at 4.90 GHz |
 | vco_buffer | circuits/vco_buffer.spice | 60 ohm rppd from the tank node to the divider's clock pair |
-| div2_quad | circuits/div2_quad.spice | CML latch ring clocked by the tank, CML-to-CMOS converters, 25% gating, four drivers |
+| div2_quad | circuits/div2_quad.spice | CML latch ring clocked by the tank, converters with a replica-biased second stage, keepers between complementary phases, one NOR stage into each 50 fF load |
 | tspc_div8 | circuits/tspc_div8.spice | clock gate on count_en, three TSPC stages, gate copies on the other phases |
 | lerwick_lo | circuits/lerwick_lo.spice | top level, kit standard cells on the logic side, estimated wire loads |
 | lo_search | rtl/lo_search.sv | en synchroniser, start-up wait, three search steps |
