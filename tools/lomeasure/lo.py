@@ -107,10 +107,11 @@ def valid_from(time, values, vdd, stop):
     if len(edges) < MIN_CYCLES + 1:
         raise MeasureError("phase does not toggle")
     periods = sorted(b - a for a, b in zip(edges, edges[1:]))
-    if stop - edges[-1] > 2 * periods[len(periods) // 2]:
+    median = periods[len(periods) // 2]
+    if stop - edges[-1] > 2 * median:
         raise NeverValid("phase stops toggling %.3g s before %.3g s"
                          % (stop - edges[-1], stop))
-    longest = 1.5 * periods[len(periods) // 2]
+    longest = 1.5 * median
     good_from = None
     k = 0
     for start, end in zip(edges, edges[1:]):
