@@ -906,6 +906,15 @@ pass. The fault was taken out again. It needs the toggle post script to
 print a failing ratio for a phase that never toggles (its frequency is
 zero) while a missing or garbled record still fails the run.
 
+The toggle post now reads a phase with fewer than two rising edges as its
+least ratio error: the edges are then more than half the record apart, so
+the frequency is below 2/T and the ratio off by at least 1 - 2/(T f). It no
+longer exits with an error on a wrong ratio; the rows judge it, and
+lo_i_p has its own row beside div16. A record shorter than three expected
+periods, a missing or garbled record still fail. With the patch applied to a
+copy, ``signoff sim`` of the toggle bench at tt read lo_i_p 93.8% and div16
+50.3% off, both rows missed, and the fault is back in the configuration.
+
 5. Drawn core
 =============
 

@@ -216,10 +216,12 @@ is given and the row stands in ``signoff/pending``.
        phases, fed by a converter whose second stage is held at its
        thresholds by replicas (notes 4.17 and 4.18), and the toggle row is
        met at every corner (div16 within 0.064%). A planted fault that
-       stops the ring leaves the row not measured rather than failed, so
-       it is not in yet (note 4.20).
-     - own row ``toggle.div16_ratio_error_pct`` (toggle bench, every
-       corner), lo bench at every corner
+       clocks the slave by the master's phase stops the ring; the toggle
+       post reads a stopped phase as its least ratio error (note 4.20).
+     - own rows ``toggle.div16_ratio_error_pct`` and
+       ``toggle.lo_i_p_ratio_error_pct`` (toggle bench, every corner),
+       planted fault ``tests/faults/slave_clock_phase.patch``, lo bench at
+       every corner
    * - V2
      - Triangular pulses, and gating through about five untimed stages
        multiplies the per-instance length mismatch: 10.4 degrees at three

@@ -165,6 +165,23 @@ class SwingTest(unittest.TestCase):
         with self.assertRaises(edges.WaveError):
             edges.ratio_error(2.45e9, 0.0)
 
+    def test_least_ratio_error(self):
+        time = [index * 1e-12 for index in range(10001)]    # 10 ns
+        square = [pulse(moment * 2, 0.0, 0.5) for moment in time]     # 4.9 GHz
+        self.assertAlmostEqual(edges.least_ratio_error(time, square, VDD / 2, 4.9e9), 0.0,
+                               delta=0.002)
+        self.assertAlmostEqual(edges.least_ratio_error(time, square, VDD / 2, 2.45e9), 1.0,
+                               delta=0.002)
+        self.assertAlmostEqual(edges.least_ratio_error(time, square, VDD / 2, 9.8e9), 0.5,
+                               delta=0.002)
+        # stopped: below 2/10 ns = 200 MHz, so at least 1 - 0.2/1.225 off
+        flat = [0.0 for _ in time]
+        self.assertAlmostEqual(edges.least_ratio_error(time, flat, VDD / 2, 1.225e9),
+                               1 - 0.2 / 1.225, places=6)
+        # 10 ns holds fewer than three periods of 250 MHz
+        with self.assertRaises(edges.WaveError):
+            edges.least_ratio_error(time, flat, VDD / 2, 250e6)
+
 
 # ------------------------------------------------------------------------------
 # Files
@@ -296,9 +313,12 @@ class PostScriptTest(unittest.TestCase):
 class TogglePostTest(unittest.TestCase):
 
     # 4.9 GHz source, so the LO at 2.45 GHz and div16 at 306.25 MHz divide right
-    def run_post(self, lo_ratio=1, div16_ratio=8, folder_set=True, record=True, weak=None):
-        time, waves = four_phases(cycles=40)
+    def run_post(self, lo_ratio=1, div16_ratio=8, folder_set=True, record=True, weak=None,
+                 stop=None, cycles=40):
+        time, waves = four_phases(cycles=cycles)
         waves["lo_i_p"] = [pulse(moment / lo_ratio, 100e-12, 0.25) for moment in time]
+        if stop:
+            waves[stop] = [0.0 for _ in time]
         waves["div16"] = divided(time, div16_ratio)
         if weak:
             name, scale = weak
@@ -332,17 +352,19 @@ class TogglePostTest(unittest.TestCase):
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         self.assertAlmostEqual(float(figures["lo_peak_pct"]), 50.0, delta=1.0)
 
-    def test_div16_off_by_two_fails(self):
+    # a wrong ratio is a figure for the row to judge, not a run that failed
+    def test_div16_off_by_two_reads_its_error(self):
         result = self.run_post(div16_ratio=4)
-        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         self.assertAlmostEqual(float(figures["div16_ratio_error_pct"]), 100.0, delta=1.0)
 
-    def test_slow_lo_fails(self):
+    def test_slow_lo_reads_its_error(self):
         result = self.run_post(lo_ratio=2)
-        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         self.assertAlmostEqual(float(figures["lo_i_p_ratio_error_pct"]), 50.0, delta=1.0)
+        self.assertLess(float(figures["div16_ratio_error_pct"]), 0.5)
 
     def test_missing_folder_fails(self):
         result = self.run_post(folder_set=False)
@@ -354,10 +376,26 @@ class TogglePostTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("toggle_waves", result.stderr)
 
-    def test_div16_with_one_edge_fails(self):
+    # 40 LO cycles hold 5 div16 periods, so a div16 with one edge reads at
+    # least 1 - 2/5 = 60% off
+    def test_div16_with_one_edge_reads_its_bound(self):
         result = self.run_post(div16_ratio=200)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["div16_ratio_error_pct"]), 60.0, delta=0.5)
+
+    def test_stopped_phase_reads_its_bound_without_swing(self):
+        result = self.run_post(stop="lo_i_p")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertGreater(float(figures["lo_i_p_ratio_error_pct"]), 90.0)
+        self.assertNotIn("lo_peak_pct", figures)
+        self.assertIn("swing not read", result.stderr)
+
+    def test_short_record_fails(self):
+        result = self.run_post(cycles=4)
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("div16", result.stderr)
+        self.assertIn("fewer than three", result.stderr)
 
 
 if __name__ == "__main__":

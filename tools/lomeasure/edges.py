@@ -138,6 +138,26 @@ def ratio_error(measured, expected):
     return abs(measured / expected - 1.0)
 
 
+def least_ratio_error(time, values, level, expected):
+    """Deviation of a wave's frequency from the expected one, or its least bound.
+
+    With two rising crossings or more the frequency is measured. With fewer,
+    the rising edges are more than half the record T apart, so the frequency
+    is below 2/T and the deviation at least 1 - 2/(T expected): a stopped
+    divider reads as a large error, not as a record that can't be read. A
+    record shorter than three expected periods can't bound it and fails.
+    """
+    if expected <= 0:
+        raise WaveError(f"expected frequency {expected} is not positive")
+    rises = crossings(time, values, level, rising=True)
+    if len(rises) >= 2:
+        return ratio_error(1.0 / period(rises), expected)
+    span = time[-1] - time[0]
+    if span * expected < 3:
+        raise WaveError(f"record of {span:.3g} s holds fewer than three expected periods")
+    return 1.0 - 2.0 / (span * expected)
+
+
 def quadrature(time, waves, level):
     """Phase error, duty range and frequency of the four phases in order."""
     rises, falls = [], []
