@@ -13,6 +13,7 @@ CORNER   ?= tt
 
 include rtl/rtl.mk
 include layout/layout.mk
+include flow/flow.mk
 
 .PHONY: all setup typ corners wake push test unit signoff kick step crossings \
         crossings-lo ripple model cal-mc clean
