@@ -36,7 +36,7 @@ export HOLD_SLACK_MARGIN  = 0.05
 export CORE_UTILIZATION   = 30
 export PLACE_DENSITY      = 0.60
 
-# Tracks on the cells' own grid; the platform's miss it
+# Tracks on the standard-cell grid, which the platform's miss
 export MAKE_TRACKS        = $(PROJECT_ROOT)/flow/tracks.tcl
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 # fastroute.tcl    Global routing layers and capacity
 # ==============================================================================
 
-# A third of the tracks held back, so the detailed router converges quickly
+# 30% of every layer held back to spread the global routes
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -4,6 +4,6 @@
 
 .PHONY: flow
 
-# routes from a clean build/flow and prints violations and slack
+# Routed afresh in build/flow on every call
 flow:
 	$(PYTHON) flow/run_flow.py

@@ -19,8 +19,9 @@ set_clock_groups -asynchronous -group ref_clk -group div16
 # Ports
 # ------------------------------------------------------------------------------
 
-# en only clears registers asynchronously and is synchronised before use, so
-# it carries no input delay
+# en clears the registers asynchronously and is synchronised before use, and
+# the outputs go to the bank and the divider gate, which no clock samples.
+# Neither gets a port delay.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
