@@ -11,6 +11,9 @@ SUPPLY   ?= 1.20
 TEMP     ?= 27
 CORNER   ?= tt
 
+export PDK_ROOT  ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+
 include rtl/rtl.mk
 include layout/layout.mk
 include flow/flow.mk

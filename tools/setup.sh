@@ -5,6 +5,7 @@
 set -euo pipefail
 
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
 
 # ------------------------------------------------------------------------------
 # Packages
@@ -29,7 +30,7 @@ fi
 # ------------------------------------------------------------------------------
 
 status=0
-for tool in make python3 ngspice iverilog vvp yosys magic signoff; do
+for tool in make python3 ngspice iverilog vvp yosys magic signoff sta openroad; do
     command -v "$tool" >/dev/null || { echo "setup: missing tool: $tool"; status=1; }
 done
 
@@ -40,6 +41,7 @@ for dir in /usr/local/lib/ngspice /usr/lib/ngspice /usr/lib/x86_64-linux-gnu/ngs
 done
 [ -n "$ivlng" ] || { echo "setup: missing ngspice ivlng.so for d_cosim"; status=1; }
 [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: missing kit $PDK_ROOT/ihp-sg13g2"; status=1; }
+[ -f "$FLOW_HOME/Makefile" ] || { echo "setup: missing OpenROAD flow in $FLOW_HOME"; status=1; }
 
 # KLayout's Python module draws the EXTBlock layer and checks the rules
 "${PYTHON_EXE:-/opt/eda/bin/python3}" -c "import klayout.db" 2>/dev/null || {
