@@ -9,7 +9,9 @@
 * still falls.
 .param tstep = 450n
 .param tstop = 650n
+.param t_kick_end = 156n
 .csparam tstop = {tstop}
+.csparam t_kick_end = {t_kick_end}
 
 vdd     vdd     0       {vdd}
 ven     en_src  0       pwl(0 0 5n 0 6n {vdd})
@@ -32,7 +34,7 @@ rcb1    hi      codeb1  1k
 rc0     lo      code0   1k
 rcb0    hi      codeb0  1k
 
-* Seeded start-up noise
+* Seeded start-up noise, off 150 ns after en because each step is a breakpoint
 ikick   tank_p  tank_n  dc 0 trrandom(2 40p 0 1.12u 0)
 
 * ==============================================================================
@@ -55,7 +57,11 @@ xc_bn   tank_n  0       cap_cmim w=4.47u l=4.47u
 .control
 set num_threads=1
 save v(tank_p) v(tank_n) v(vreg) v(vbias) v(ref_amp) i(vdd) i(vamp)
+stop when time > $&t_kick_end
 tran 2p $&tstop 0 2p
+delete all
+alter ikick trrandom = [ 2 1 0 0 0 ]
+resume
 let vdiff = v(tank_p) - v(tank_n)
 wrdata tank.txt vdiff v(ref_amp)
 meas tran drain_peak_p max v(tank_p)

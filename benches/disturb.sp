@@ -18,6 +18,7 @@
 .param t_bank  = 160n
 .param t_hold  = 25n
 .param t_slow  = 50n
+.param t_kick_end = {t_en + 150n}
 .param t_tune  = {t_bank + 5*t_hold}
 .param t_vreg  = {t_tune + 3*t_slow}
 .param t_vdd   = {t_vreg + 2*t_slow}
@@ -62,6 +63,7 @@ vcode1  code1 0 pwl(0 0 {b1} 0 {b1+t_edge} {vdd} {b2} {vdd} {b2+t_edge} 0
 vcode0  code0 0 pwl(0 0 {b2} 0 {b2+t_edge} {vdd} {b3} {vdd} {b3+t_edge} 0
 + {b5} 0 {b5+t_edge} {vdd})
 
+* seeded start-up noise, off from t_kick_end because each step is a breakpoint
 ikick   tank_p tank_n dc 0 trrandom(2 40p 0 1.12u 0)
 
 * ------------------------------------------------------------------------------
@@ -102,11 +104,17 @@ cw_b0   bank0   0 10f
 * Run
 * ------------------------------------------------------------------------------
 
+.csparam t_kick_end = {t_kick_end}
+
 .control
 set num_threads=1
 save v(tank_p) v(tank_n) v(vreg) v(vbias)
 * record ends two holds after the vdd step (t_vdd + 50 ns)
+stop when time > $&t_kick_end
 tran 5p 605n 0 5p
+delete all
+alter ikick trrandom = [ 2 1 0 0 0 ]
+resume
 let vdiff = v(tank_p) - v(tank_n)
 wrdata tank.txt vdiff
 wrdata rail.txt v(vreg) v(vbias)

@@ -17,7 +17,8 @@
 * pin's 1 kohm.
 .param t_power      = 5n
 .param t_en         = 40n
-.param t_search_end = 820n
+.param t_kick_end   = {t_en + 150n}
+.param t_search_end = 770n
 .param vtune_slew   = 5e6
 .param t_settle     = 60n
 .param t_window     = 20n
@@ -59,7 +60,9 @@ rvtune vtune_src vtune_pin 1k
 
 * Seeded noise current into the tank, sized from .noise of the tank. 40 ps
 * steps of 1.12 uA rms carry its 1.0e-22 A^2/Hz (tt) to 5 GHz with far fewer
-* breakpoints than 10 ps steps.
+* breakpoints than 10 ps steps. It is switched off at t_kick_end, when even
+* the slowest corner's tank has grown far above it, because every step is a
+* breakpoint that the rest of the run would pay for.
 ikick xlo.tank_p xlo.tank_n dc 0 trrandom(2 40p 0 1.12u 0)
 
 * ------------------------------------------------------------------------------
@@ -68,6 +71,11 @@ ikick xlo.tank_p xlo.tank_n dc 0 trrandom(2 40p 0 1.12u 0)
 
 .csparam t_stop       = {t_low_end + 1n}
 .csparam t_search_end = {t_search_end}
+.csparam t_kick_end   = {t_kick_end}
+
+* 1e-3 in place of 1e-4 moved the tank frequency by 1 MHz and saved 12% of
+* the run (design note 2.18)
+.option reltol=1e-3
 
 .control
 save xlo.tank_p xlo.tank_n lo_i_p lo_q_p lo_i_n lo_q_n done fail code2 code1 code0 i(vsupply) en_pin xlo.vreg xlo.vbias
@@ -75,7 +83,11 @@ save xlo.tank_p xlo.tank_n lo_i_p lo_q_p lo_i_n lo_q_n done fail code2 code1 cod
 * first 150 ns at tt the default of 7 changed the drain peak by 0.1 mV and
 * saved 7% of the steps.
 set xtrtol=7
+stop when time > $&t_kick_end
 tran 10p $&t_stop 0 3p
+delete all
+alter ikick trrandom = [ 2 1 0 0 0 ]
+resume
 meas tran drain_peak_p max v(xlo.tank_p)
 meas tran drain_peak_n max v(xlo.tank_n)
 let drain_peak_v = max(drain_peak_p, drain_peak_n)

@@ -597,7 +597,28 @@ simulation, against 164 for commit 7f61024: lo 149.3 (109.8 before), amp
 30.9 (23.5), disturb 22.2 (14.6), quad 17.1 (14.9), toggle 2.0 and reg 0.7.
 The lo bench runs 30 ns longer for the later en, and its divider now has
 the NOR drivers, keepers and split-bias stages. The run took 51 minutes
-on 8 cores, with two amp runs of the crossings beside it. Not fixed yet.
+on 8 cores, with two amp runs of the crossings beside it. The clean-clone
+run of commit 2d5a8e2 still spent 206.9 (lo 141.4). Note 2.18 brings it down.
+
+2.18 Start-up noise and tolerance of the long runs
+--------------------------------------------------
+
+The lo run is not bound by its 3 ps step limit. The first 350 ns of the tt
+run took 151 000 time points (2.3 ps on average) and 609 CPU-seconds at a
+3 ps limit, and as many at 4 and 5 ps, with 85% of the time in device
+evaluation. Each 40 ps step of the start-up noise source is a breakpoint, and
+ngspice cuts the step after every breakpoint. The noise only seeds the
+start-up, so the lo, amp and disturb decks switch it off 150 ns after en
+(stop, alter and resume in the control block). By then the tank at ss_cold,
+the slowest corner, has grown to some 10 mV, far above the noise, and the
+envelope read after the switch-off moved by at most 1.5 mV at tt. Over those
+350 ns the switch-off saved 13% of the time and a reltol of 1e-3 in place
+of 1e-4 another 12% (24% together). On the VCO of the step bench at tt
+(400 ns, 3 ps limit) the tank read 4.86525 GHz at a 1 ps limit, 4.85547 GHz
+at 3 ps with reltol 1e-4 (10 MHz low) and 4.85445 GHz with 1e-3 (11 MHz
+low), so the looser tolerance moves the frequency by 1 MHz. The lo deck now
+uses 1e-3, and its hold at vsearch ends 27 ns after the last done of the
+four corners rather than 77 ns.
 
 3. Search logic
 ===============

@@ -136,7 +136,7 @@ The sizing arithmetic is in `doc/sizing.rst`, the design review in `doc/design_r
 
 ## 5. Use
 
-The project needs the sign-off tool `signoff`, ngspice 45 with the d_cosim Icarus code model (ivlng), Icarus Verilog, Yosys, Magic, Python 3, the klayout Python module (in `$PYTHON_EXE`) and the IHP SG13G2 kit under `PDK_ROOT`. `tools/setup.sh` installs what Debian's packages carry and checks the rest, and `make typ` and `make test` call it first. `signoff run` judges every row of a configuration and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the sign-off tool `signoff`, ngspice 45 with the d_cosim Icarus code model (ivlng), Icarus Verilog, Yosys, Magic, OpenROAD with OpenSTA and the OpenROAD flow scripts under `FLOW_HOME`, Python 3, the klayout Python module (in `$PYTHON_EXE`) and the IHP SG13G2 kit under `PDK_ROOT`. `tools/setup.sh` installs what Debian's packages carry and checks the rest, and `make typ` and `make test` call it first. `signoff run` judges every row of a configuration and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Two commands do the set-up and the main jobs.
 
