@@ -32,7 +32,8 @@ module lo_vco (
     // ------------------------------------------------------------------------
 
     // Curve 0 is the pair, curves 1 and up are the varactor rows in rising
-    // vtune. Grid 0 is pair_v, grid 1 is varactor_v.
+    // vtune. Grid 0 is pair_v, grid 1 is varactor_v. channel holds the
+    // varactor channel voltage at each point of varactor_v.
     real    inductance;
     real    inductor_q;
     real    c_fixed;
@@ -42,8 +43,11 @@ module lo_vco (
     real    grid      [0:1][0:MAX_POINTS-1];
     integer points    [0:1];
     real    curve     [0:MAX_ROWS][0:MAX_POINTS-1];
+    real    channel   [1:MAX_ROWS][0:MAX_POINTS-1];
     real    var_vtune [1:MAX_ROWS];
+    real    var_u_vt  [1:MAX_ROWS];
     integer var_rows;
+    integer u_rows;
 
     // first-harmonic capacitance of each curve at each code's swing
     real    harmonic  [0:MAX_ROWS][0:CODES-1];
@@ -73,11 +77,29 @@ module lo_vco (
         end
     endfunction
 
-    // Small-signal C-V weighted by 2 sin^2 over one cycle of v = a cos(theta).
-    // This is the exact first-harmonic charge of a nonlinear capacitor driven
-    // by a sine, so a constant C returns itself.
+    function automatic real channel_at(input integer row, input real x);
+        integer k;
+        real t;
+        begin
+            channel_at = channel[row][points[1]-1];
+            if (x <= grid[1][0]) channel_at = channel[row][0];
+            else
+                for (k = 1; k < points[1]; k++) begin
+                    if (x <= grid[1][k]) begin
+                        t = (x - grid[1][k-1]) / (grid[1][k] - grid[1][k-1]);
+                        channel_at = channel[row][k-1]
+                                     + t * (channel[row][k] - channel[row][k-1]);
+                        break;
+                    end
+                end
+        end
+    endfunction
+
+    // Small-signal C-V weighted by 2 sin^2 over one cycle of
+    // v = centre + a cos(theta). This is the exact first-harmonic charge of a
+    // nonlinear capacitor driven by a sine, so a constant C returns itself.
     function automatic real first_harmonic(input integer index, input integer axis,
-                                           input real amplitude);
+                                           input real centre, input real amplitude);
         integer k;
         real theta;
         real total;
@@ -85,10 +107,36 @@ module lo_vco (
             total = 0.0;
             for (k = 0; k < STEPS; k++) begin
                 theta = 2.0 * PI * (k + 0.5) / STEPS;
-                total += curve_at(index, axis, amplitude * $cos(theta))
+                total += curve_at(index, axis, centre + amplitude * $cos(theta))
                          * $sin(theta) ** 2;
             end
             first_harmonic = 2.0 * total / STEPS;
+        end
+    endfunction
+
+    // The channel resistor holds the channel's mean at 0 V, so the coupler
+    // takes a DC offset and the branch swings about a shifted tank voltage.
+    // Bisection on that shift, since the mean channel voltage rises with it.
+    function automatic real balance(input integer row, input real amplitude);
+        integer k;
+        integer pass;
+        real low;
+        real high;
+        real middle;
+        real mean;
+        begin
+            low  = -amplitude;
+            high =  amplitude;
+            for (pass = 0; pass < 40; pass++) begin
+                middle = 0.5 * (low + high);
+                mean = 0.0;
+                for (k = 0; k < STEPS; k++)
+                    mean += channel_at(row, middle
+                                       + amplitude * $cos(2.0 * PI * (k + 0.5) / STEPS));
+                if (mean > 0.0) high = middle;
+                else            low  = middle;
+            end
+            balance = 0.5 * (low + high);
         end
     endfunction
 
@@ -96,7 +144,7 @@ module lo_vco (
     // Parameter file
     // ------------------------------------------------------------------------
 
-    localparam integer NAMES = 10;
+    localparam integer NAMES = 11;
 
     string  path;
     string  name;
@@ -116,6 +164,7 @@ module lo_vco (
             7: name_of = "pair_c";
             8: name_of = "varactor_v";
             9: name_of = "varactor_c";
+            10: name_of = "varactor_u";
             default: name_of = "";
         endcase
     endfunction
@@ -174,8 +223,9 @@ module lo_vco (
             if (points[axis] != 0) expect_count(count - first, points[axis]);
             points[axis] = count - first;
             for (k = 0; k < points[axis]; k++) begin
-                if (index < 0) grid[axis][k] = values[first + k];
-                else           curve[index][k] = values[first + k];
+                if (index < 0)               grid[axis][k] = values[first + k];
+                else if (index > MAX_ROWS)   channel[index - MAX_ROWS][k] = values[first + k];
+                else                         curve[index][k] = values[first + k];
             end
         end
     endtask
@@ -196,6 +246,7 @@ module lo_vco (
             points[0] = 0;
             points[1] = 0;
             var_rows  = 0;
+            u_rows    = 0;
             for (k = 0; k < NAMES; k++) seen[k] = 1'b0;
 
             while (!$feof(file)) begin
@@ -210,7 +261,7 @@ module lo_vco (
                     if (name == name_of(k)) known = k;
                 if (known < 0)
                     $fatal(1, "lo_vco: unknown parameter %s in %s", name, path);
-                if (seen[known] && known != 9)
+                if (seen[known] && known < 9)
                     $fatal(1, "lo_vco: %s given twice in %s", name, path);
                 seen[known] = 1'b1;
 
@@ -236,6 +287,13 @@ module lo_vco (
                         var_rows++;
                         var_vtune[var_rows] = values[0];
                         read_curve(var_rows, 1, 1);
+                    end
+                    10: begin
+                        if (u_rows == MAX_ROWS)
+                            $fatal(1, "lo_vco: more than %0d varactor_u rows", MAX_ROWS);
+                        u_rows++;
+                        var_u_vt[u_rows] = values[0];
+                        read_curve(MAX_ROWS + u_rows, 1, 1);
                     end
                 endcase
             end
@@ -275,6 +333,12 @@ module lo_vco (
             for (k = 2; k <= var_rows; k++)
                 if (var_vtune[k] <= var_vtune[k-1])
                     $fatal(1, "lo_vco: varactor_c rows must rise in vtune");
+            if (u_rows != var_rows)
+                $fatal(1, "lo_vco: %0d varactor_u rows for %0d varactor_c rows",
+                       u_rows, var_rows);
+            for (k = 1; k <= var_rows; k++)
+                if (var_u_vt[k] != var_vtune[k])
+                    $fatal(1, "lo_vco: varactor_u row %0d is not at the vtune of varactor_c", k);
 
             // the swing must stay inside both C-V sweeps
             for (k = 0; k < CODES; k++)
@@ -296,10 +360,11 @@ module lo_vco (
         begin
             inductance_parallel = inductance * (1.0 + 1.0 / inductor_q ** 2);
             for (k = 0; k < CODES; k++)
-                harmonic[0][k] = first_harmonic(0, 0, swing[k]);
+                harmonic[0][k] = first_harmonic(0, 0, 0.0, swing[k]);
             for (row = 1; row <= var_rows; row++)
                 for (k = 0; k < CODES; k++)
-                    harmonic[row][k] = first_harmonic(row, 1, swing[k]);
+                    harmonic[row][k] = first_harmonic(row, 1, balance(row, swing[k]),
+                                                      swing[k]);
         end
     endtask
 
@@ -308,7 +373,7 @@ module lo_vco (
         integer row;
         real    t;
         begin
-            if (v < var_vtune[1] || v > var_vtune[var_rows])
+            if (v < var_vtune[1] - 1e-9 || v > var_vtune[var_rows] + 1e-9)
                 $fatal(1, "lo_vco: vtune %g V outside the table (%g to %g V)",
                        v, var_vtune[1], var_vtune[var_rows]);
             varactor_at = harmonic[var_rows][index];
