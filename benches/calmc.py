@@ -32,13 +32,16 @@ def read_search(lines):
     found = {}
     for line in lines:
         words = line.split()
-        if words[:2] == ["search", "done"] and len(words) == 9:
-            found["done"] = int(words[2])
-            found["fail"] = int(words[4])
-            found["code"] = int(words[6])
-            found["time_ns"] = float(words[8])
-        elif words[:1] == ["range"] and len(words) == 3:
-            found[words[1]] = float(words[2])
+        try:
+            if words[:2] == ["search", "done"] and len(words) == 9:
+                found["done"] = int(words[2])
+                found["fail"] = int(words[4])
+                found["code"] = int(words[6])
+                found["time_ns"] = float(words[8])
+            elif words[:1] == ["range"] and len(words) == 3:
+                found[words[1]] = float(words[2])
+        except ValueError:
+            raise tank.ModelError("search run printed %r" % line)
     missing = [key for key in ("done", "high", "low", "search") if key not in found]
     if missing:
         raise tank.ModelError("search run lacks %s" % ", ".join(missing))

@@ -14,9 +14,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
 from lomeasure import envelope, spice  # noqa: E402
 from vcomodel import blocks, params, run, tank, wave  # noqa: E402
 
-T_FIRST = 250e-9            # code 0 read at the end of start-up
-T_HOLD = 30e-9              # each later code
-T_WINDOW = 15e-9            # read at the end of each hold
+T_FIRST = 180e-9            # code 0 read at the end of start-up
+T_HOLD = 20e-9              # each later code
+T_WINDOW = 10e-9            # read at the end of each hold
 EDGE = 100e-12
 F0 = 5.0e9
 OFFSET = 1e6
@@ -94,6 +94,8 @@ def main():
                                         vbias, vsearch,
                                         [row[1] for row in measured])
     inductance, quality = values["inductance"], values["inductor_q"]
+    divider = blocks.load(header, root, folder, vdd, vbias, vsearch,
+                          blocks.DIVIDER, "load_divider")
     path = os.path.join(folder, "lo_vco.params")
     params.write(path, values, "lo_vco parameters, corner %s"
                  % os.environ.get("SIGNOFF_CORNER", "?"))
@@ -159,6 +161,7 @@ def main():
     print("vbias_v = %.4f" % vbias)
     print("c_fixed_ff = %.2f" % (values["c_fixed"] * 1e15))
     print("c_load_ff = %.2f" % (values["c_load"] * 1e15))
+    print("c_load_divider_ff = %.2f" % (divider * 1e15))
     print("coupler_ff = %.1f" % (figures["coupler"] * 1e15))
     print("gate_ratio = %.4f" % figures["gate_ratio"])
     for bit in range(3):

@@ -24,7 +24,8 @@ module lo_vco (
     localparam integer MAX_POINTS = 64;
     localparam integer MAX_ROWS   = 64;
     localparam integer CODES      = 8;
-    localparam integer STEPS      = 720;     // points over one cycle of the swing
+    localparam integer STEPS      = 180;     // points over one cycle of the swing
+    localparam integer PASSES     = 16;      // bisection steps of the channel balance
     localparam integer QUARTERS   = 32;      // quarter LO periods in one div16 period
 
     // ------------------------------------------------------------------------
@@ -51,6 +52,7 @@ module lo_vco (
 
     // first-harmonic capacitance of each curve at each code's swing
     real    harmonic  [0:MAX_ROWS][0:CODES-1];
+    bit     known     [0:MAX_ROWS][0:CODES-1];
     real    inductance_parallel;
     bit     ready = 1'b0;
 
@@ -58,22 +60,33 @@ module lo_vco (
     // Tables
     // ------------------------------------------------------------------------
 
+    // index k of the grid interval [k, k+1] that holds x, clamped at the ends
+    function automatic integer interval(input integer axis, input real x);
+        integer low;
+        integer high;
+        integer middle;
+        begin
+            low  = 0;
+            high = points[axis] - 1;
+            while (high - low > 1) begin
+                middle = (low + high) / 2;
+                if (x < grid[axis][middle]) high = middle;
+                else                        low  = middle;
+            end
+            interval = low;
+        end
+    endfunction
+
     function automatic real curve_at(input integer index, input integer axis,
                                      input real x);
         integer k;
         real t;
         begin
-            curve_at = curve[index][points[axis]-1];
-            if (x <= grid[axis][0]) curve_at = curve[index][0];
-            else
-                for (k = 1; k < points[axis]; k++) begin
-                    if (x <= grid[axis][k]) begin
-                        t = (x - grid[axis][k-1]) / (grid[axis][k] - grid[axis][k-1]);
-                        curve_at = curve[index][k-1]
-                                   + t * (curve[index][k] - curve[index][k-1]);
-                        break;
-                    end
-                end
+            k = interval(axis, x);
+            t = (x - grid[axis][k]) / (grid[axis][k+1] - grid[axis][k]);
+            if (t < 0.0) t = 0.0;
+            if (t > 1.0) t = 1.0;
+            curve_at = curve[index][k] + t * (curve[index][k+1] - curve[index][k]);
         end
     endfunction
 
@@ -81,17 +94,11 @@ module lo_vco (
         integer k;
         real t;
         begin
-            channel_at = channel[row][points[1]-1];
-            if (x <= grid[1][0]) channel_at = channel[row][0];
-            else
-                for (k = 1; k < points[1]; k++) begin
-                    if (x <= grid[1][k]) begin
-                        t = (x - grid[1][k-1]) / (grid[1][k] - grid[1][k-1]);
-                        channel_at = channel[row][k-1]
-                                     + t * (channel[row][k] - channel[row][k-1]);
-                        break;
-                    end
-                end
+            k = interval(1, x);
+            t = (x - grid[1][k]) / (grid[1][k+1] - grid[1][k]);
+            if (t < 0.0) t = 0.0;
+            if (t > 1.0) t = 1.0;
+            channel_at = channel[row][k] + t * (channel[row][k+1] - channel[row][k]);
         end
     endfunction
 
@@ -127,7 +134,7 @@ module lo_vco (
         begin
             low  = -amplitude;
             high =  amplitude;
-            for (pass = 0; pass < 40; pass++) begin
+            for (pass = 0; pass < PASSES; pass++) begin
                 middle = 0.5 * (low + high);
                 mean = 0.0;
                 for (k = 0; k < STEPS; k++)
@@ -363,10 +370,31 @@ module lo_vco (
                 harmonic[0][k] = first_harmonic(0, 0, 0.0, swing[k]);
             for (row = 1; row <= var_rows; row++)
                 for (k = 0; k < CODES; k++)
-                    harmonic[row][k] = first_harmonic(row, 1, balance(row, swing[k]),
-                                                      swing[k]);
+                    known[row][k] = 1'b0;
         end
     endtask
+
+    // Varactor rows are reduced when first needed, and once for each swing
+    // value, because the channel balance is slow in an event simulator.
+    function automatic real row_harmonic(input integer row, input integer index);
+        integer k;
+        begin
+            if (!known[row][index]) begin
+                for (k = 0; k < CODES; k++)
+                    if (known[row][k] && swing[k] == swing[index]) begin
+                        harmonic[row][index] = harmonic[row][k];
+                        known[row][index] = 1'b1;
+                    end
+                if (!known[row][index]) begin
+                    harmonic[row][index] = first_harmonic(row, 1,
+                                                          balance(row, swing[index]),
+                                                          swing[index]);
+                    known[row][index] = 1'b1;
+                end
+            end
+            row_harmonic = harmonic[row][index];
+        end
+    endfunction
 
     // first-harmonic varactor branch capacitance at one code, linear in vtune
     function automatic real varactor_at(input integer index, input real v);
@@ -376,15 +404,11 @@ module lo_vco (
             if (v < var_vtune[1] - 1e-9 || v > var_vtune[var_rows] + 1e-9)
                 $fatal(1, "lo_vco: vtune %g V outside the table (%g to %g V)",
                        v, var_vtune[1], var_vtune[var_rows]);
-            varactor_at = harmonic[var_rows][index];
-            for (row = 2; row <= var_rows; row++) begin
-                if (v <= var_vtune[row]) begin
-                    t = (v - var_vtune[row-1]) / (var_vtune[row] - var_vtune[row-1]);
-                    varactor_at = harmonic[row-1][index]
-                                  + t * (harmonic[row][index] - harmonic[row-1][index]);
-                    break;
-                end
-            end
+            row = 2;
+            while (row < var_rows && v > var_vtune[row]) row++;
+            t = (v - var_vtune[row-1]) / (var_vtune[row] - var_vtune[row-1]);
+            varactor_at = row_harmonic(row - 1, index)
+                          + t * (row_harmonic(row, index) - row_harmonic(row - 1, index));
         end
     endfunction
 

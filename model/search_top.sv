@@ -10,7 +10,7 @@ module search_top;
     localparam real EN_TIME    = 7.3;
     localparam real TIME_LIMIT = 2000.0;
 
-    logic       en = 1'b0;
+    logic       en = 1'bx;
     logic       ref_clk = 1'b0;
     logic [2:0] code;
     logic       count_en;
@@ -51,7 +51,10 @@ module search_top;
             $fatal(1, "search_top: no +vsearch=V given");
         vtune = vsearch;
 
-        #(EN_TIME) en = 1'b1;
+        // en falls from unknown, so the search's asynchronous reset acts
+        // before the first reference edge
+        #1 en = 1'b0;
+        #(EN_TIME - 1) en = 1'b1;
         fork
             wait (done === 1'b1 || fail === 1'b1);
             #(TIME_LIMIT);

@@ -12,7 +12,6 @@
 .include @ROOT@/circuits/amp_loop.spice
 .include @ROOT@/circuits/tank_inductor.spice
 .include @ROOT@/circuits/vco_buffer.spice
-.include @ROOT@/circuits/div2_quad.spice
 
 * ------------------------------------------------------------------------------
 * Schedule
@@ -31,8 +30,7 @@
 * Sources
 * ------------------------------------------------------------------------------
 
-* vdd and vref ramp from zero, so the divider latches and the TSPC take
-* their state from the power-up
+* vdd and vref ramp from zero before en, as in the lo bench
 vsupply vdd_src  0 pwl(0 0 {t_power} {vdd})
 rsupply vdd_src  vdd 0.2
 venable en_src   0 pwl(0 0 {t_en} 0 {t_en+200p} {vdd})
@@ -59,24 +57,16 @@ xcore   tank_p tank_n vbias vtune bank2 bank1 bank0 bankb2 bankb1 bankb0 0
 
 xbuf_p  tank_p clk_p vdd 0 vco_buffer
 xbuf_n  tank_n clk_n vdd 0 vco_buffer
-xdiv    clk_p clk_n lo_i_p lo_q_p lo_i_n lo_q_n q0 q90 q180 q270 vdd 0 div2_quad
 
-* 50 fF mixer switch gate on each phase
-xc_ip   lo_i_p 0 cap_cmim w=5.77u l=5.77u
-xc_qp   lo_q_p 0 cap_cmim w=5.77u l=5.77u
-xc_in   lo_i_n 0 cap_cmim w=5.77u l=5.77u
-xc_qn   lo_q_n 0 cap_cmim w=5.77u l=5.77u
+* The divider's clock pair is stood in for by its input capacitance. The
+* toggling divider forced short steps and doubled the run's CPU time.
+xclk_p  clk_p 0 cap_cmim w=4.0u l=4.0u
+xclk_n  clk_n 0 cap_cmim w=4.0u l=4.0u
 
-* Estimated wire loads of the top level. The stopped TSPC's clock gates on
-* q0 to q270 are left to these wire loads, because simulating the stopped
-* counter cost a fifth of the run and does not reach the tank.
+* Estimated wire loads of the top level
 cw_vreg vreg  0 30f
 cw_cp   clk_p 0 3f
 cw_cn   clk_n 0 3f
-cw_q0   q0    0 2f
-cw_q90  q90   0 2f
-cw_q180 q180  0 2f
-cw_q270 q270  0 2f
 cw_b2   bank2 0 10f
 cw_b1   bank1 0 10f
 cw_b0   bank0 0 10f

@@ -253,10 +253,22 @@ def pair(header, netlist, folder, vdd, vbias, vtune, gate_ratio,
 # Loads and whole-tank loss
 # ------------------------------------------------------------------------------
 
+# The divider's clock pair is stood in for by the same MIM as in the
+# transistor run of the model bench
+STAND_IN = """xclk_p clk_p 0 cap_cmim w=4.0u l=4.0u
+xclk_n clk_n 0 cap_cmim w=4.0u l=4.0u
+cw_cp  clk_p 0 3f
+cw_cn  clk_n 0 3f
+"""
+
+DIVIDER = """xdiv  clk_p clk_n li lq lin lqn q0 q90 q180 q270 vdd 0 div2_quad
+cw_cp  clk_p 0 3f
+cw_cn  clk_n 0 3f
+"""
+
 LOADS = """
 xbp   tank_p clk_p vdd 0 vco_buffer
 xbn   tank_n clk_n vdd 0 vco_buffer
-xdiv  clk_p clk_n li lq lin lqn q0 q90 q180 q270 vdd 0 div2_quad
 xamp  vdd 0 vdd vref vreg tank_p tank_n vbias vtune bank2 bank1 bank0 amp_loop
 vdd   vdd   0 %(vdd)g
 vref  vref  0 %(vc)g
@@ -274,15 +286,17 @@ def _includes(root, names):
                    for name in names)
 
 
-def load(header, root, folder, vdd, vbias, vtune):
-    """Node C of the buffers with their divider and of the amplitude detector."""
+def load(header, root, folder, vdd, vbias, vtune, clock_load=STAND_IN,
+         name="load"):
+    """Node C of the buffers with their clock load and of the amplitude detector."""
     deck = header + _includes(root, ("vco_buffer", "div2_quad", "amp_loop"))
     deck += LOADS % {"vdd": vdd, "vc": V_COMMON, "vbias": vbias, "vtune": vtune}
+    deck += clock_load
     deck += ("vtp tank_p 0 dc %g ac 0.5\nvtn tank_n 0 dc %g ac -0.5\n"
              % (V_COMMON, V_COMMON))
     deck += ".control\n" + MEASURE % {"f": F_AC} + "echo \"load $&cp $&cn\"\n"
     deck += ".endc\n.end\n"
-    row = spice.run(deck, folder, "load", "load")[0]
+    row = spice.run(deck, folder, name, "load")[0]
     value = (row[0] + row[1]) / 2
     if not value > 0:
         raise ModelError("load capacitance %g is not positive" % value)
@@ -297,8 +311,9 @@ def tank_loss(header, netlist, root, folder, vdd, vtune, points):
     all count, but not the oscillating pair's own conductance.
     """
     deck = header + netlist
-    deck += _includes(root, ("tank_inductor", "vco_buffer", "div2_quad", "amp_loop"))
+    deck += _includes(root, ("tank_inductor", "vco_buffer", "amp_loop"))
     deck += LOADS % {"vdd": vdd, "vc": V_COMMON, "vbias": 0, "vtune": vtune}
+    deck += STAND_IN
     deck += ("xind  tank_p tank_n vreg tank_inductor\n"
              "xcore tank_p tank_n vbias vtune c2 c1 c0 cb2 cb1 cb0 0 vco_core\n"
              "idrive tank_n tank_p dc 0 ac 1\n")
