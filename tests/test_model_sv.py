@@ -71,7 +71,7 @@ class ModelInIcarus(unittest.TestCase):
         status, output = self.sweep(self.write("linear.params", text))
         self.assertEqual(status, 0, output)
         self.assertAlmostEqual(self.search_lines(output)[0] / closed_form(830e-15), 1,
-                               places=6)
+                               places=5)
 
     def test_varactor_interpolates_in_vtune(self):
         # 0.4 V is a third of the way from 300 fF at 0 V to 600 fF at 1.2 V

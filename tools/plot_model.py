@@ -80,9 +80,8 @@ def calmc_samples(folder):
             match = FIGURE.match(line.strip())
             if match:
                 values[match.group(1)] = float(match.group(2))
-        parts = os.path.relpath(os.path.dirname(log), folder).split(os.sep)
-        corner = next((p for p in parts if p.split("_s")[0] in CORNERS
-                       or p in CORNERS), parts[0])
+        run = os.path.relpath(os.path.dirname(log), folder).split(os.sep)[0]
+        corner = re.sub(r"_sample_\d+$", "", run)
         if len(values) != 3:
             values = {"landed": 0, "code": -1, "margin_min_pct": float("nan")}
         found.setdefault(corner, []).append((os.path.dirname(log), values))

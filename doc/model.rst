@@ -1,0 +1,242 @@
+=============================
+lerwick-lo real-number model
+=============================
+
+1. Design
+=========
+
+The model ``lo_vco`` (model/lo_vco.sv) describes the VCO and the LO divider
+for Icarus (``iverilog -g2012``). The tank frequency is
+
+    f = 1 / (2 pi sqrt(Lp C/2)),    Lp = L (1 + 1/Q^2)
+
+with L and Q those of the lumped tank inductor and C the capacitance of one
+tank node in the differential mode:
+
+    C = c_fixed + c_load + sum of c_bit over the set code bits
+        + H[varactor](vtune, A) + H[pair](A)
+
+H[x] is the first-harmonic capacitance of a small-signal C-V curve over one
+cycle of the single-ended swing A, that is the curve weighted by
+2 sin^2(theta) over v = s + A cos(theta). This is the fundamental of the
+charge that a sine drives into a nonlinear capacitor, so a constant C gives
+itself and the odd part of a C-V curve cancels. The pair is taken about
+s = 0. The varactor channel node is held at 0 V on average by its rppd
+resistor, so the coupler takes a DC offset and the branch swings about a
+shifted tank voltage s. The model finds s by bisection, such that the
+channel voltage averages to zero over the cycle.
+
+The divider outputs follow from f. Each quarter LO period (half a VCO
+period) exactly one of the four phases is high, in the order lo_i_p, lo_q_p,
+lo_i_n, lo_q_n, and div16 toggles every sixteen quarters, so it runs at
+f/16. With en low every output is held low and f_vco reads 0.
+
+2. Ports
+========
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - en
+     - input
+     - oscillator and divider enable, active high
+   * - code[2:0]
+     - input
+     - bank code, unknown while en is high is a fatal error
+   * - vtune
+     - input (real)
+     - varactor control in V, inside the varactor_c rows
+   * - f_vco
+     - output (real)
+     - tank frequency in Hz, 0 while en is low
+   * - div16
+     - output
+     - f_vco/16
+   * - lo_i_p, lo_q_p, lo_i_n, lo_q_n
+     - output
+     - 25% phases at f_vco/2, a quarter LO period apart
+
+3. Parameters
+=============
+
+The parameters are read at time zero from the file named by the plusarg
+``+vco_params=FILE``. Each line holds a name and its values, and ``#``
+starts a comment. A missing file or plusarg, an unknown or repeated name, a
+missing name, a wrong count, a value that is not a number and a grid that
+does not rise all stop the run with ``$fatal``. The names are given in the
+table below. Every capacitance is per tank node and in F.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Values
+     - Source
+   * - inductance
+     - 1, H
+     - 2 l_p of circuits/tank_inductor.spice
+   * - inductor_q
+     - 1
+     - 2 pi 4.9 GHz L / (2 r_p) of the same file
+   * - c_fixed
+     - 1
+     - AC run of the extracted core at rest (code 0, vsearch, gates and
+       varactor channels held at their DC points), less the varactor branch
+       at rest
+   * - c_load
+     - 1
+     - AC run of the two buffers with their clock load and the amplitude
+       loop's detector
+   * - c_bit
+     - 3, bit 0 first
+     - AC runs of the extracted core with one bit set, less code 0
+   * - swing
+     - 8, V peak
+     - transistor transient (model bench) or the loop's set point of 0.40 V
+       (cal-mc)
+   * - pair_v, pair_c
+     - grid and curve
+     - AC runs of the extracted core with the tank nodes held at 0.8 V +- v
+       and the gates at vbias -+ k v (k is the gate coupling ratio from the
+       rest run), as the change from rest
+   * - varactor_v
+     - grid
+     - tank voltage about its DC level, shared by the two rows below
+   * - varactor_c
+     - vtune, then the curve
+     - branch C = Cc (1 - H) from AC runs of the extracted varactor branch
+       with its channel held at each voltage, one row per vtune
+   * - varactor_u
+     - vtune, then the curve
+     - channel voltage at each tank voltage, the integral of 1/H
+
+The varactor branch is cut from the extracted core as the elements that
+touch var_p or var_n, with every other node they reach tied to vss. This
+keeps the 1225 AC points of a corner near 6 CPU-s. Inner nodes are held at
+their DC points through 1 kH, which is open at the 4.9 GHz test frequency.
+No transistor frequency is used to fit any parameter.
+
+4. Benches
+==========
+
+4.1 Model bench
+---------------
+
+benches/model.py runs at each corner. It first runs one transistor VCO
+transient (benches/model/vco.sp): regulator, amplitude loop, extracted core,
+inductor and both buffers, with vdd and vref ramped from zero before en and
+vtune at vsearch. Code 0 is read over 170 to 180 ns, and each later code is
+read over the last 10 ns of a 20 ns hold after its bank switch. The divider's
+clock pair is stood in for by a 4 um by 4 um MIM on each buffer output,
+because the toggling divider doubled the CPU time. The AC load deck uses the
+same stand-in, and the real divider's load is printed beside it
+(c_load_divider_ff). The block AC runs then give the parameter file, and the
+model runs in Icarus at each code at vsearch and over vtune from 0 to 1.2 V.
+
+model.freq_error_pct is the largest |f_model - f_transistor| / f_transistor
+over the eight codes. model.pn_dbc is the worst over the codes of
+
+    L = 10 log10((2 F k T / Ps) (f0 / (2 QL df))^2)
+
+with f0 = 5 GHz, df = 1 MHz and F = 4. Ps = (2 A)^2 / (2 RP) is the power of
+the differential swing 2A across the differential RP, and QL = RP / (2 pi f
+Lp). RP comes from an AC run of the whole tank (inductor, core with the pair
+held off, buffers, detector) at the model's frequency of each code. The
+oscillating pair's own conductance is not in RP. The figure is an estimate,
+because ngspice has no periodic noise analysis.
+
+4.2 Cal-mc bench
+----------------
+
+benches/calmc.py runs at each corner and mismatch sample. It runs the block
+AC runs on coarser grids (vtune in 0.1 V steps, 50 mV in the tank voltage),
+takes the amplitude loop's set point of 0.40 V as every code's swing and a
+pair bias of 0.60 V, and runs rtl/lo_search.sv on the model
+(model/search_top.sv, 40 MHz reference, vtune at vsearch). It prints
+calmc.margin_min_pct, the least of (f_max - 5.00 GHz) and (4.80 GHz - f_min)
+as a share of the landed code's range, with f_max and f_min the model's
+frequencies at vtune 0.1 and 1.0 V. A search that fails prints -100.
+
+5. Results
+==========
+
+The results below come from single runs at tt on the extracted core with
+the branch's state at the time of writing (``signoff sim`` of the model and
+calmc benches). The other three corners and ``make cal-mc`` were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Limit
+   * - model.freq_error_pct
+     - 1.039 (code 0)
+     - at most 0.5
+   * - model.pn_dbc
+     - -112.50 (code 0, RP 561 ohm, QL 8.61, swing 0.373 V)
+     - at most -105 (stretch -108)
+   * - model bench CPU time
+     - 297 s
+     - about 300 s
+   * - calmc.margin_min_pct, 20 samples
+     - 15.0 to 23.9, every sample landed (15 on code 3, 5 on code 2)
+     - at least 20 (stretch)
+   * - cal-mc CPU time per sample
+     - 2.5 to 2.8 s
+     - about 6 s
+
+The model reads low at every code, by 1.04% at code 0 and 0.66% at code 7,
+which is 15 to 20 fF too much capacitance per node. The transistor and
+model frequencies at tt are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Transistors (GHz)
+     - Model (GHz)
+     - Swing (V)
+   * - 0
+     - 5.1875
+     - 5.1336
+     - 0.373
+   * - 1
+     - 5.1180
+     - 5.0725
+     - 0.399
+   * - 2
+     - 5.0467
+     - 5.0074
+     - 0.415
+   * - 3
+     - 4.9849
+     - 4.9474
+     - 0.420
+   * - 4
+     - 4.9201
+     - 4.8883
+     - 0.425
+   * - 5
+     - 4.8615
+     - 4.8321
+     - 0.427
+   * - 6
+     - 4.8040
+     - 4.7739
+     - 0.427
+   * - 7
+     - 4.7526
+     - 4.7212
+     - 0.426
+
+Note that the cal-mc margins inherit this offset, so they are not yet a
+statement about the transistors. ``make model`` writes the tuning curves of
+every corner over the transistors' points to doc/model_tuning.png, and
+``make cal-mc`` writes the margin histogram to doc/calmc_margin.png. Neither
+plot has been made yet.
