@@ -235,6 +235,16 @@ model frequencies at tt are given below.
      - 4.7212
      - 0.426
 
+An earlier run of the same bench at tt, with the toggling divider in the
+transient, code 0 read over 235 to 250 ns and 30 ns holds, took about 14
+CPU-minutes and gave 0.616% (code 0) and -113.18 dBc/Hz. Its transistor
+frequencies agree with the run above within 0.15%, but code 0 had swung up
+to 0.404 V against 0.373 V, and its load run had no clock wire load
+(33.0 fF against 38.8 fF). The model moves more with the swing than the
+transistors do, so the 180 ns start-up of the current schedule leaves code 0
+short of its settled swing, and the stand-in MIM loads the buffers 2.8 fF
+more than the real divider with its wire load (36.0 fF).
+
 Note that the cal-mc margins inherit this offset, so they are not yet a
 statement about the transistors. ``make model`` writes the tuning curves of
 every corner over the transistors' points to doc/model_tuning.png, and
