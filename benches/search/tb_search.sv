@@ -435,8 +435,8 @@ module tb_search;
         reg [2:0] expected_code;
         integer   last_step;
         integer   low, high;
+        integer   rule_count;
         real      cycles;
-        real      ratio;
         bit       counts_ok;
         bit       stated_ok;
         string    name;
@@ -479,39 +479,42 @@ module tb_search;
         integrate_frequency();
         counting = 1'b0;
 
-        // Outcome that the counts call for
+        // Outcome from the model's frequency. Each window allows the counts
+        // on either side of its VCO cycles over 16, and the bench's own edge
+        // count only chooses between them.
         expected_end  = LANDS;
         expected_code = 3'b000;
         last_step     = 2;
+        counts_ok     = 1'b1;
+        counts_text   = "";
         for (int k = 0; k < 3; k++) begin
             if (expected_end == LANDS) begin
                 last_step = k;
-                if (window_count[k] < LIVE_LEAST || window_count[k] > LIVE_MOST)
+                if (case_chain == CHAIN_PASS || (case_chain_step != NO_STEP && k < case_chain_step))
+                    cycles = window_cycles[k] / 16.0;
+                else if (case_chain == CHAIN_HALF)
+                    cycles = window_cycles[k] / 32.0;
+                else
+                    cycles = 0.0;
+                low  = $rtoi($floor(cycles - COUNT_SLACK));
+                high = $rtoi($ceil(cycles + COUNT_SLACK));
+                if (window_count[k] < low || window_count[k] > high) counts_ok = 1'b0;
+                counts_text = {counts_text, $sformatf("%0d (%.3f) ", window_count[k], cycles)};
+
+                rule_count = window_count[k];
+                if (rule_count < low)  rule_count = low;
+                if (rule_count > high) rule_count = high;
+                if (rule_count < LIVE_LEAST || rule_count > LIVE_MOST)
                     expected_end = k;
-                else if (window_count[k] >= KEEP_LEAST)
+                else if (rule_count >= KEEP_LEAST)
                     expected_code[2 - k] = 1'b1;
             end
-        end
-
-        // Counts against the model's frequency
-        ratio = (case_chain == CHAIN_HALF) ? 0.5 : 1.0;
-        counts_ok   = 1'b1;
-        counts_text = "";
-        for (int k = 0; k <= last_step; k++) begin
-            if (case_chain != CHAIN_PASS && (case_chain_step == NO_STEP || k >= case_chain_step))
-                cycles = (case_chain == CHAIN_HALF) ? window_cycles[k] / 32.0 : 0.0;
-            else
-                cycles = window_cycles[k] / 16.0;
-            low  = $rtoi($floor(cycles - COUNT_SLACK));
-            high = $rtoi($ceil(cycles + COUNT_SLACK));
-            if (window_count[k] < low || window_count[k] > high) counts_ok = 1'b0;
-            counts_text = {counts_text, $sformatf("%0d (%.3f) ", window_count[k], cycles)};
         end
         check({name, ": counts follow f_vco"}, counts_ok, counts_text);
         check({name, ": window edges clear of div16"}, edge_margin >= EDGE_GUARD,
               $sformatf("closest %.4f ns", edge_margin));
 
-        if (case_stated_count[0] >= 0) begin
+        if (case_stated_count[0] >= 0 || case_stated_count[1] >= 0 || case_stated_count[2] >= 0) begin
             stated_ok = 1'b1;
             for (int k = 0; k <= last_step; k++)
                 if (case_stated_count[k] >= 0 && case_stated_count[k] != window_count[k])
