@@ -41,6 +41,8 @@ module tb_search;
     localparam int  NOT_STATED  = -2;
     localparam int  LANDS       = -1;
 
+    real vsearch;                            // V, from benches/design.param
+
     // ------------------------------------------------------------------------
     // Device under test
     // ------------------------------------------------------------------------
@@ -338,7 +340,7 @@ module tb_search;
         plan_end = LANDS;
         for (int k = 0; k < 3; k++) begin
             plan_count[k] = -1;
-            plan_vtune[k] = (k > 0) ? plan_vtune[k - 1] : 0.4;
+            plan_vtune[k] = vsearch;
         end
         for (int k = 0; k < 3 && ok && plan_end == LANDS; k++) begin
             trial = bits | (3'b100 >> k);
@@ -568,8 +570,6 @@ module tb_search;
     // ------------------------------------------------------------------------
     // Case groups
     // ------------------------------------------------------------------------
-
-    real vsearch;
 
     // A trial frequency of exactly n counts at each step
     task automatic edge_cases(input integer n_low, input integer n_high);
