@@ -15,6 +15,7 @@ export PDK_ROOT  ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
 include rtl/rtl.mk
+include benches/search/search.mk
 include layout/layout.mk
 include flow/flow.mk
 
@@ -87,7 +88,7 @@ crossings-lo: setup rtl pex
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-test: setup rtl unit test-rtl test-reset test-cosim rules pex signoff
+test: setup rtl unit test-rtl test-reset test-cosim test-search-inputs rules pex signoff
 
 signoff: rtl pex
 	@status=0; for config in signoff/*.toml; do \
@@ -103,11 +104,15 @@ signoff: rtl pex
 # Not built yet
 # ------------------------------------------------------------------------------
 
-model:
-	@echo "make model: the real-number model is not built yet"; exit 1
+# model against the transistors at every corner, and its tuning curves
+model: setup pex
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS)
+	$(PYTHON) tools/plot_model.py tuning build/signoff/lerwick_lo.sim.model/spec/model doc/model_tuning.png
 
-cal-mc:
-	@echo "make cal-mc: needs the real-number model, which is not built yet"; exit 1
+# the search on the model, 100 mismatch samples a corner
+cal-mc: setup rtl pex
+	$(SIGNOFF) sim $(CONFIG) calmc --corner $(CORNERS) --samples 100
+	$(PYTHON) tools/plot_model.py calmc build/signoff/lerwick_lo.sim.calmc/spec/calmc doc/calmc_margin.png
 
 clean:
 	rm -rf build

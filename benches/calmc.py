@@ -66,7 +66,7 @@ def main():
                  % (os.environ.get("SIGNOFF_CORNER", "?"),
                     os.environ.get("SIGNOFF_SEED") or "nominal"))
 
-    lines = run.icarus(root, folder, os.path.join(root, "model", "search_top.sv"),
+    lines = run.icarus(root, folder, os.path.join(root, "model", "calmc_top.sv"),
                        "search", ["+vco_params=" + path, "+vsearch=%g" % vsearch],
                        extra=[os.path.join(root, "rtl", "lo_search.sv")])
     found = read_search(lines)

@@ -157,7 +157,7 @@ benches/calmc.py runs at each corner and mismatch sample. It runs the block
 AC runs on coarser grids (vtune in 0.1 V steps, 50 mV in the tank voltage),
 takes the amplitude loop's set point of 0.40 V as every code's swing and a
 pair bias of 0.60 V, and runs rtl/lo_search.sv on the model
-(model/search_top.sv, 40 MHz reference, vtune at vsearch). It prints
+(model/calmc_top.sv, 40 MHz reference, vtune at vsearch). It prints
 calmc.margin_min_pct, the least of (f_max - 5.00 GHz) and (4.80 GHz - f_min)
 as a share of the landed code's range, with f_max and f_min the model's
 frequencies at vtune 0.1 and 1.0 V. A search that fails prints -100.

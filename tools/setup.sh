@@ -25,6 +25,9 @@ if [ ${#need_apt[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive $sudo apt-get install -y -q "${need_apt[@]}"
 fi
 
+# plots of the model and the datasheet
+python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------

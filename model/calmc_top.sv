@@ -1,10 +1,10 @@
 // ==============================================================================
-// search_top.sv    Band search on the model, landed code and its range
+// calmc_top.sv    Band search on the model, landed code and its range
 // ==============================================================================
 
 `timescale 1ns/1fs
 
-module search_top;
+module calmc_top;
 
     localparam real REF_HALF   = 12.5;      // 40 MHz reference
     localparam real EN_TIME    = 7.3;
@@ -48,7 +48,7 @@ module search_top;
 
     initial begin
         if (!$value$plusargs("vsearch=%f", vsearch))
-            $fatal(1, "search_top: no +vsearch=V given");
+            $fatal(1, "calmc_top: no +vsearch=V given");
         vtune = vsearch;
 
         // en falls from unknown, so the search's asynchronous reset acts
