@@ -18,7 +18,7 @@
 .param t_power      = 5n
 .param t_en         = 40n
 .param t_kick_end   = {t_en + 150n}
-.param t_search_end = 770n
+.param t_search_end = 810n
 .param vtune_slew   = 5e6
 .param t_settle     = 60n
 .param t_window     = 20n

@@ -617,8 +617,10 @@ of 1e-4 another 12% (24% together). On the VCO of the step bench at tt
 (400 ns, 3 ps limit) the tank read 4.86525 GHz at a 1 ps limit, 4.85547 GHz
 at 3 ps with reltol 1e-4 (10 MHz low) and 4.85445 GHz with 1e-3 (11 MHz
 low), so the looser tolerance moves the frequency by 1 MHz. The lo deck now
-uses 1e-3, and its hold at vsearch ends 27 ns after the last done of the
-four corners rather than 77 ns.
+uses 1e-3, and its hold at vsearch ends at 810 ns, 7 ns after the 20 ns
+read after done (782.7 ns at every corner). A first try at 770 ns left no
+read window after done, because done_ns counts from en at 40 ns, and the
+post script rejected the run at ss_hot and ss_cold.
 
 3. Search logic
 ===============
@@ -935,6 +937,20 @@ lo_i_p has its own row beside div16. A record shorter than three expected
 periods, a missing or garbled record still fail. With the patch applied to a
 copy, ``signoff sim`` of the toggle bench at tt read lo_i_p 93.8% and div16
 50.3% off, both rows missed, and the fault is back in the configuration.
+
+4.21 Phase swing at ss_hot against the NOR size
+----------------------------------------------
+
+At ss_hot the 25% pulses are too short for the NOR to pull its 50 fF load
+to the rail. The nominal quad bench (4.9 GHz source) read the lowest phase
+peak at 80.3% of vdd with the NOR of note 4.18 (25 um per PMOS, 8.5 um NMOS,
+duty 25.1 to 25.9%). 32 um PMOS raised it to 86.9% but widened the duty to
+30.6 to 31.3%, and 32 um PMOS with 11 um NMOS gave 83.7% at 27.2 to 27.9%.
+The peak follows the pull-up strength and the duty its ratio to the
+pull-down, so no NOR size gives both at ss_hot. The lo run at ss_hot now
+reads lo_valid_ns = 594.6, the first cycle after which every phase passes
+90% of vdd up to the end of the hold. Not fixed yet. A stage that forms the
+pulse on a light node and a driver for the 50 fF is the next candidate.
 
 5. Drawn core
 =============
