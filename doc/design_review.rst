@@ -85,8 +85,9 @@ built yet, the row stands in ``signoff/pending``.
        from 0.5% frequency agreement.
      - serious
      - The model must use Lp = L(1 + 1/Q^2) and first-harmonic capacitance.
-       The model is not built yet.
-     - ``model.freq_error_pct`` (pending)
+       The model (model/lo_vco.sv) does both, with its parameters from
+       block AC runs at the corner (doc/model.rst).
+     - ``model.freq_error_pct`` (model bench, every corner)
    * - R9
      - Pushing taken only at vsearch misses the control voltage, where
        df/dvreg can equal the VCO gain.
@@ -332,7 +333,9 @@ is given and the row stands in ``signoff/pending``.
        the push bench moved out of CI, a shorter disturb bench. The
        clean-clone CI run of commit 03e0a12 spent 166.7 CPU-minutes in its
        simulations (lo 115.2, about 29 a corner) and took 37 minutes on
-       8 cores.
+       8 cores. The divider and loop of later commits raised it to 206.9;
+       the start-up noise now ends 150 ns after en and the lo deck runs at
+       reltol 1e-3 (note 2.18).
      - the ledger in the README
    * - V13
      - A divider that drops edges passed the search with code 000.
