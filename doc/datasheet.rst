@@ -1,0 +1,690 @@
+=====================================
+lerwick-lo quadrature LO on SG13G2
+=====================================
+
+.. The tables of section 4, the captions of section 5 and the list of
+   section 6 are written by tools/datasheet.py from a sign-off run folder.
+   Edit the text outside the generated blocks only.
+
+1. Description
+==============
+
+lerwick-lo is a quadrature local oscillator for an IEEE 802.15.4 receiver on
+IHP SG13G2. It delivers four 25% phases, 90 degrees apart, across 2.40 to
+2.50 GHz into the 50 fF switch gates of a 4-path mixer, from the 1.2 V core
+supply and a 40 MHz reference.
+
+A tail-less NMOS LC VCO runs at 4.80 to 5.00 GHz from a 0.8 V local rail fed
+through the inductor centre tap. An amplitude loop holds its single-ended
+swing near 0.4 V peak, so the drain stays below 1.32 V. A 3-bit MIM bank is
+chosen once after enable by a binary search that counts the VCO over sixteen
+against four reference periods. The varactor control pin (vtune) then tunes
+within the band. A static latch ring divides the tank by two into the four
+phases.
+
+1.1 Block diagram
+-----------------
+
+The signal path and the search loop are shown below.
+
+::
+
+    vdd ──► regulator (soft start) ──vreg 0.8 V──► tank_inductor centre tap
+    vref ─┴──► amp_loop ──vbias──┐
+                 ▲ peak          ▼
+           tank_p/tank_n ◄── vco_core (pair, AC-coupled varactors, bank) ◄── vtune, code[2:0]
+                  │
+          vco_buffer x2 (60 ohm series)
+                  │ clk_p/clk_n
+             div2_quad ──► lo_i_p lo_q_p lo_i_n lo_q_n (50 fF each)
+                  │ q0 (q90, q180, q270 carry equal copies of the gate)
+             tspc_div8 ──div16──► lo_search (RTL, d_cosim) ◄── ref_clk, en
+                                      └──► code[2:0], count_en, done, fail
+
+1.2 Blocks
+----------
+
+The blocks are listed below. Each analog block is one SPICE subcircuit in
+``circuits/``, and the search logic is SystemVerilog in ``rtl/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Block
+     - Contents
+   * - regulator
+     - PMOS pass device, 5-transistor OTA with NMOS input pair, soft start,
+       enable
+   * - amp_loop
+     - peak detector biased at vref/2 against a replica at vref, error
+       transconductor frozen until vreg is up, 2 pF filter on vbias
+       precharged to vref, feedforward from the bank bits and vtune
+   * - vco_core
+     - cross-coupled pair with MIM-coupled gates and 56 ohm source
+       resistors, AC-coupled varactor pair, 3-bit MIM bank, fixed MIM (the
+       drawn core)
+   * - tank_inductor
+     - lumped 2 nH, 3.08 ohm per half, Q = 10 at 4.90 GHz
+   * - vco_buffer
+     - 60 ohm rppd from the tank node to the divider clock pair
+   * - div2_quad
+     - CML latch ring clocked by the tank, converters with a replica-biased
+       second stage, keepers between complementary phases, one NOR stage
+       into each 50 fF load
+   * - tspc_div8
+     - clock gate on count_en, three TSPC stages, gate copies on the other
+       phases
+   * - lo_search
+     - en synchroniser, start-up wait, three search steps
+   * - lo_vco
+     - real-number model of the VCO and the divider, with parameters from
+       block AC runs at the corner
+
+2. Pins
+=======
+
+The ports of ``lerwick_lo`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.2 V core supply and ground
+   * - en
+     - input
+     - enable, active high, asynchronous. Low resets the logic and turns
+       the regulator off. It must rise at least 35 ns after vdd and vref
+       are up, because vbias is precharged from vref while en is low.
+   * - ref_clk
+     - input
+     - 40 MHz reference
+   * - vref
+     - input
+     - 0.8 V reference for the regulator and the amplitude loop
+   * - vtune
+     - input
+     - varactor control, held at vsearch (``benches/design.param``) until
+       done is asserted
+   * - lo_i_p, lo_q_p, lo_i_n, lo_q_n
+     - output
+     - 25% phases at 0, 90, 180 and 270 degrees
+   * - code2..code0
+     - output
+     - bank code chosen by the search
+   * - done, fail
+     - output
+     - search finished, search failed
+
+3. Operating conditions
+=======================
+
+The IP is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference ref_clk
+     - ..
+     - 40
+     - ..
+     - MHz
+   * - Reference voltage vref
+     - ..
+     - 0.8
+     - ..
+     - V
+   * - Control voltage vtune
+     - 0.1
+     - ..
+     - 1.0
+     - V
+   * - Load on each LO phase
+     - ..
+     - 50
+     - ..
+     - fF
+
+4. Electrical characteristics
+=============================
+
+4.1 Corners
+-----------
+
+Every figure is simulated at the process, supply and temperature corners
+below. Passives follow the kit's worst-case (wcs) and best-case (bcs)
+resistor, capacitor and bipolar corners.
+
+.. begin corners, generated by tools/datasheet.py
+
+The corners of every row are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Passives
+     - vref (V)
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typical
+     - 0.8
+   * - ss_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+     - 0.8
+   * - ss_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+     - 0.8
+   * - ff_cold
+     - ff
+     - 1.32
+     - -40
+     - bcs
+     - 0.8
+
+.. end corners
+
+4.2 Figures
+-----------
+
+Each row of the specification is given with its least figure over the
+corners (Min), its figure at tt (Typ) and its greatest figure (Max). A row
+with mismatch samples gives mean minus and plus three sigma at each corner,
+or every sample where each must hold. Its typical figure is then the mean at
+tt. The View column says whether a figure comes from the real-number model,
+from the schematic blocks with the extracted core, from the extracted core
+alone, or from the logic in Icarus. The phase-noise rows are estimates.
+
+.. begin characteristics, generated by tools/datasheet.py
+
+Figures from the sign-off run at commit 2d5a8e2, with the calmc benches of the run at ac0e4b7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Limit
+     - View
+     - Bench, commit
+     - Status
+   * - function_typ
+     - 79.65
+     - 79.65
+     - 79.65
+     - MHz
+     - >= 0
+     - schematic, extracted core
+     - lo, 2d5a8e2
+     - met
+   * - function
+     - 68.05
+     - 79.65
+     - 119.3
+     - MHz
+     - >= 0
+     - schematic, extracted core
+     - lo, 2d5a8e2
+     - met
+   * - range_low
+     - 4.494
+     - 4.641
+     - 4.664
+     - GHz
+     - <= 4.8
+     - schematic, extracted core
+     - lo, 2d5a8e2
+     - met
+   * - range_high
+     - 5.239
+     - 5.373
+     - 5.413
+     - GHz
+     - >= 5
+     - schematic, extracted core
+     - lo, 2d5a8e2
+     - met
+   * - startup
+     - 45.47
+     - 137.3
+     - 204.3
+     - ns
+     - <= 300
+     - schematic, extracted core
+     - lo, 2d5a8e2
+     - met
+   * - lo_startup
+     - not measured in this run
+     - ..
+     - ..
+     - ns
+     - <= 300
+     - ..
+     - lo
+     - not measured in this run
+   * - drain_peak
+     - 1.24
+     - 1.249
+     - 1.305
+     - V
+     - <= 1.32
+     - schematic, extracted core
+     - lo, 2d5a8e2
+     - met
+   * - power
+     - 9.524
+     - 9.524
+     - 9.524
+     - mW
+     - <= 10
+     - schematic, extracted core
+     - lo, 2d5a8e2
+     - met
+   * - phase_error
+     - -1.735
+     - 2.796
+     - 8.8
+     - deg
+     - <= 3
+     - schematic
+     - quad, 2d5a8e2
+     - missed at ss_hot
+   * - duty_low
+     - 21.77
+     - 24.31
+     - 26.78
+     - %
+     - >= 23
+     - schematic
+     - quad, 2d5a8e2
+     - missed at ss_hot
+   * - duty_high
+     - 23.19
+     - 25.76
+     - 30.62
+     - %
+     - <= 27
+     - schematic
+     - quad, 2d5a8e2
+     - missed at ss_hot
+   * - push
+     - not measured in this run
+     - ..
+     - ..
+     - kHz
+     - <= 300
+     - ..
+     - push
+     - not measured in this run
+   * - reg_pm
+     - 53.37
+     - 56.46
+     - 59.25
+     - deg
+     - >= 50
+     - schematic, extracted core
+     - reg, 2d5a8e2
+     - met
+   * - amp_stability
+     - 2.45
+     - 2.45
+     - 7.827
+     - %
+     - <= 20
+     - schematic, extracted core
+     - amp, 2d5a8e2
+     - met
+   * - gm_margin
+     - 1.604
+     - 1.846
+     - 2.073
+     - ..
+     - >= 2.5
+     - extracted
+     - lut, 2d5a8e2
+     - missed at ss_hot
+   * - cap_left
+     - 752.9
+     - 761.6
+     - 768.4
+     - fF
+     - >= 0
+     - extracted
+     - lut, 2d5a8e2
+     - met
+   * - model_match
+     - not measured in this run
+     - ..
+     - ..
+     - %
+     - <= 0.5
+     - ..
+     - model
+     - not measured in this run
+   * - pn
+     - not measured in this run
+     - ..
+     - ..
+     - dBc/Hz
+     - <= -105
+     - ..
+     - model
+     - not measured in this run
+   * - pn_stretch
+     - not measured in this run
+     - ..
+     - ..
+     - dBc/Hz
+     - <= -108 (stretch)
+     - ..
+     - model
+     - not measured in this run
+   * - calmc_margin
+     - 15.02
+     - 21.1
+     - 29.73
+     - %
+     - >= 20 (stretch)
+     - model
+     - calmc, ac0e4b7
+     - missed at tt
+   * - search_bench
+     - not measured in this run
+     - ..
+     - ..
+     - ..
+     - <= 0
+     - ..
+     - search
+     - not measured in this run
+   * - logic_reset
+     - 0
+     - 0
+     - 0
+     - ..
+     - <= 0
+     - RTL
+     - reset, 2d5a8e2
+     - met
+   * - flow_violations
+     - not measured in this run
+     - ..
+     - ..
+     - ..
+     - <= 0
+     - ..
+     - flow
+     - not measured in this run
+   * - flow_setup
+     - not measured in this run
+     - ..
+     - ..
+     - ns
+     - >= 0
+     - ..
+     - flow
+     - not measured in this run
+   * - flow_hold
+     - not measured in this run
+     - ..
+     - ..
+     - ns
+     - >= 0
+     - ..
+     - flow
+     - not measured in this run
+   * - tune_up
+     - 333.8
+     - 392.4
+     - 394.2
+     - MHz
+     - >= 200
+     - schematic, extracted core
+     - lo, 2d5a8e2
+     - met
+   * - tune_down
+     - 307.7
+     - 340.1
+     - 410.7
+     - MHz
+     - >= 240
+     - schematic, extracted core
+     - lo, 2d5a8e2
+     - met
+   * - swing_hold
+     - 0.282
+     - 0.3354
+     - 0.3609
+     - V
+     - >= 0.3
+     - schematic, extracted core
+     - disturb, 2d5a8e2
+     - missed at ss_cold
+   * - toggle_division
+     - 0.0012
+     - 0.0089
+     - 0.0639
+     - %
+     - <= 1
+     - schematic
+     - toggle, 2d5a8e2
+     - met
+   * - calmc_cover
+     - not measured in this run
+     - ..
+     - ..
+     - %
+     - >= 0
+     - ..
+     - calmc
+     - not measured in this run
+   * - toggle_lo_division
+     - not measured in this run
+     - ..
+     - ..
+     - %
+     - <= 1
+     - ..
+     - toggle
+     - not measured in this run
+
+.. end characteristics
+
+4.3 Row definitions
+-------------------
+
+The figure behind each row is defined below.
+
+.. begin descriptions, generated by tools/datasheet.py
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Row
+     - Figure
+   * - function_typ
+     - after the search, all four LO phases at their 50 fF loads cover 2.40 to 2.50 GHz over the control range (transistors)
+   * - function
+     - after the search, all four LO phases at their 50 fF loads cover 2.40 to 2.50 GHz over the control range (transistors)
+   * - range_low
+     - after the search, the chosen code reaches 4.80 GHz at the high-capacitance end of the control range (extracted core, transistors)
+   * - range_high
+     - after the search, the chosen code reaches 5.00 GHz at the low-capacitance end of the control range (extracted core, transistors)
+   * - startup
+     - enable to 90% of the final differential tank amplitude, regulator included (transistors)
+   * - lo_startup
+     - enable to the first LO cycle from which all four phases swing rail to rail, self-biased buffer included (transistors)
+   * - drain_peak
+     - highest tank-node voltage over the whole run from enable (transistors)
+   * - power
+     - mean power from the 1.2 V supply after the search (transistors)
+   * - phase_error
+     - largest deviation of the four LO phases from 90 degree spacing, untrimmed (transistors, fixed-seed mismatch)
+   * - duty_low
+     - lowest duty cycle of the four LO phases (transistors, fixed-seed mismatch)
+   * - duty_high
+     - highest duty cycle of the four LO phases (transistors, fixed-seed mismatch)
+   * - push
+     - LO frequency deviation for 20 mV peak at 1 MHz on the 1.2 V rail: regulator rejection at 1 MHz times static pushing, worst over codes and the control range (transistors)
+   * - reg_pm
+     - regulator loop phase margin, least over its load range (transistors)
+   * - amp_stability
+     - tank envelope overshoot after a 5% step of vref, as a share of the step: the amplitude loop's stability, 20% standing for 50 degrees of phase margin (transistors)
+   * - gm_margin
+     - gm / (2/RP + go) of the cross-coupled pair with gates and drains at 0.8 V, its start-up point, RP at the lower band edge (transistors)
+   * - cap_left
+     - node capacitance left for bank and varactor after N fingers' Cgs + Cdb + 4Cgd and the buffer input, least of both band edges (transistors)
+   * - model_match
+     - largest error of the model's frequency against the transistors', over the eight band codes (model against transistors)
+   * - pn
+     - Leeson estimate at 5 GHz and 1 MHz offset from transistor tank loss and amplitude, excess-noise factor 4 (model)
+   * - pn_stretch
+     - Leeson estimate at 5 GHz and 1 MHz offset (model)
+   * - calmc_margin
+     - varactor margin of the code that the search lands on, each process corner and mismatch sample (model)
+   * - search_bench
+     - failed checks of the self-checking search bench around the model
+   * - logic_reset
+     - outputs left unknown after reset in Icarus
+   * - flow_violations
+     - routing and DRC violations after the kit's stock OpenROAD flow
+   * - flow_setup
+     - worst setup slack at the slow and fast corners with a 5% derate
+   * - flow_hold
+     - worst hold slack at the slow and fast corners with a 5% derate
+   * - tune_up
+     - after the search, tuning from vsearch to the low-capacitance end of the control range (transistors)
+   * - tune_down
+     - after the search, tuning from vsearch to the high-capacitance end of the control range (transistors)
+   * - swing_hold
+     - least single-ended tank swing after start-up through the search's bank switches, a 10 ns vtune move across 0.1 to 1.0 V and 50 mV steps of vreg and vdd both ways, every loop closed (transistors)
+   * - toggle_division
+     - deviation of div16 from a sixteenth of a 5.6 GHz tank source at 0.30 V peak, nominal run (transistors)
+   * - calmc_cover
+     - the code that the search lands on covers 4.80 to 5.00 GHz over the control range, each process corner and mismatch sample (model)
+   * - toggle_lo_division
+     - deviation of lo_i_p from half of a 5.6 GHz tank source at 0.30 V peak, nominal run (transistors)
+
+.. end descriptions
+
+5. Typical curves
+=================
+
+5.1 Tuning
+----------
+
+.. begin figure tuning, generated by tools/datasheet.py
+
+The tuning plot is not measured in this run.
+
+.. end figure tuning
+
+5.2 Start-up and search
+-----------------------
+
+.. begin figure startup, generated by tools/datasheet.py
+
+.. figure:: datasheet_startup.png
+
+   Start-up at tt from the rising edge of en (lo bench, schematic blocks with the extracted core, run at commit 2d5a8e2). The tank reaches 90% of its final amplitude at 137.3 ns (dashed line), and done rises at 742.7 ns with code 011. vtune is then moved to both ends of the control range.
+
+.. end figure startup
+
+5.3 LO phases
+-------------
+
+.. begin figure phases, generated by tools/datasheet.py
+
+.. figure:: datasheet_phases.png
+
+   The four LO phases at tt, each into its 50 fF load, at 2.450 GHz (quad bench, mismatch sample 1, run at commit 2d5a8e2). In this sample the phase error is 1.65 degrees and the duty lies between 24.11% and 25.14%.
+
+.. end figure phases
+
+5.4 Phase noise
+---------------
+
+.. begin figure noise, generated by tools/datasheet.py
+
+The noise plot is not measured in this run.
+
+.. end figure noise
+
+5.5 Quadrature error over mismatch
+----------------------------------
+
+.. begin figure quadrature, generated by tools/datasheet.py
+
+.. figure:: datasheet_quadrature.png
+
+   Untrimmed phase error of each mismatch sample (quad bench, run at commit 2d5a8e2): 20 samples at tt, largest 5.29 degrees; 20 samples at ss_hot, largest 6.86 degrees; 20 samples at ss_cold, largest 7.26 degrees; 20 samples at ff_cold, largest 3.96 degrees. The dashed line is the limit of 3 degrees.
+
+.. end figure quadrature
+
+5.6 Calibration margin over mismatch
+------------------------------------
+
+.. begin figure calmc, generated by tools/datasheet.py
+
+.. figure:: datasheet_calmc.png
+
+   Varactor margin of the code that the search lands on, for each mismatch sample of the cal-mc run on the model (run at commit ac0e4b7): 20 samples at tt, least 15.0%; 20 samples at ss_hot, least 20.4%; 20 samples at ss_cold, least 28.1%; 20 samples at ff_cold, least 15.9%. Below 0% the landed code does not cover the band.
+
+.. end figure calmc
+
+5.7 Drawn core
+--------------
+
+.. figure:: vco_core_layout.png
+
+   The drawn VCO core (pair, varactors and bank), plotted by
+   ``tools/plot_layout.py`` from ``build/layout/vco_core.gds``. The pair is
+   a row of four half devices in A B B A order with dummies at both ends.
+
+6. Rows not met
+===============
+
+A row that is missed or has no figure at one of its corners is listed in
+``signoff/pending`` with its best figure and the reason.
+
+.. begin unmet, generated by tools/datasheet.py
+
+Rows missed in this run: phase_error, duty_low, duty_high, gm_margin, calmc_margin, swing_hold. Rows not measured in this run: lo_startup, push, model_match, pn, pn_stretch, search_bench, flow_violations, flow_setup, flow_hold, calmc_cover, toggle_lo_division.
+
+.. end unmet
