@@ -173,6 +173,8 @@ def row_summary(name, spec, corners, config_corners):
     summary["netlist"] = ", ".join(sorted({entry["netlist"] for entry in present.values()}))
     value, corner = worst(spec, present)
     status = "met" if meets(spec, value) else "missed at %s" % corner
+    if spec.get("stretch"):
+        status += " (stretch)"
     if summary["missing"]:
         status += ", no figure at " + ", ".join(summary["missing"])
     summary["status"] = status
@@ -548,14 +550,21 @@ def number_text(value):
     return NOT_MEASURED if value is None else "%.4g" % value
 
 
+def cell_text(text):
+    # a cell of punctuation alone (such as %) would read as a section rule
+    if not text:
+        return ".."
+    return "\\" + text if re.fullmatch(r"[^\w\s]+", text) else text
+
+
 def list_table(header, rows, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"]
     if widths:
         lines.append("   :widths: " + " ".join(str(w) for w in widths))
     lines.append("")
     for row in [header] + rows:
-        lines.append("   * - " + (row[0] or ".."))
-        lines.extend("     - " + (cell or "..") for cell in row[1:])
+        lines.append("   * - " + cell_text(row[0]))
+        lines.extend("     - " + cell_text(cell) for cell in row[1:])
     return lines
 
 
@@ -603,13 +612,16 @@ def description_table(config):
 
 
 def unmet_text(summaries):
-    missed = [s["name"] for s in summaries if s["status"].startswith("missed")]
+    missed = [s["name"] for s in summaries if s["status"].startswith("missed") and "stretch" not in s["status"]]
+    stretch = [s["name"] for s in summaries if s["status"].startswith("missed") and "stretch" in s["status"]]
     partial = [s["name"] for s in summaries if not s["status"].startswith("missed") and s["missing"]
                and s["minimum"] is not None]
     absent = [s["name"] for s in summaries if s["minimum"] is None]
     lines = []
     if missed:
         lines.append("Rows missed in this run: %s." % ", ".join(missed))
+    if stretch:
+        lines.append("Stretch rows missed, which gate nothing: %s." % ", ".join(stretch))
     if partial:
         lines.append("Rows with no figure at some corner: %s." % ", ".join(partial))
     if absent:
@@ -681,7 +693,8 @@ def generate(runs, sheet=SHEET, config_path=CONFIG):
             os.remove(path)
         blocks["figure " + name] = figure_block(name, caption)
     try:
-        text = open(sheet).read()
+        with open(sheet) as handle:
+            text = handle.read()
     except OSError as error:
         raise DatasheetError("cannot read %s: %s" % (sheet, error.strerror)) from error
     for name, lines in blocks.items():
