@@ -147,14 +147,31 @@ class FiguresTest(unittest.TestCase):
         with self.assertRaisesRegex(datasheet.DatasheetError, "not finite"):
             datasheet.read_figures(case("datasheet_model_garbled.log"))
 
-    def test_sample_lacking_its_figure_fails(self):
+    def test_failed_run_log_reads_empty(self):
         with tempfile.TemporaryDirectory() as folder:
-            for sample, text in ((1, "margin_min_pct = 22.5\n"), (2, "landed = 0\n")):
+            path = os.path.join(folder, "post.log")
+            with open(path, "w") as handle:
+                handle.write("post: lo_i_p has no edge\n")
+            self.assertEqual(datasheet.read_figures(path), {})
+            with self.assertRaisesRegex(datasheet.NotMeasured, "gives no startup_ns"):
+                datasheet.needed_figures(path, ("startup_ns",))
+
+    def test_sample_lacking_its_figure_is_set_apart(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for sample, text in ((1, "margin_min_pct = 22.5\n"), (2, "landed = 0\n"), (3, "")):
                 os.makedirs(os.path.join(folder, "tt_sample_%d" % sample))
                 with open(os.path.join(folder, "tt_sample_%d" % sample, "command.log"), "w") as handle:
                     handle.write(text)
-            with self.assertRaisesRegex(datasheet.DatasheetError, "margin_min_pct"):
-                datasheet.sample_figures(folder, "tt", "margin_min_pct")
+            found = datasheet.sample_figures(folder, "tt", "margin_min_pct")
+        self.assertEqual(found, ([(1, 22.5)], [2, 3]))
+
+    def test_garbled_sample_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            os.makedirs(os.path.join(folder, "tt_sample_1"))
+            with open(os.path.join(folder, "tt_sample_1", "post.log"), "w") as handle:
+                handle.write("phase_error_deg = 1.2.3\n")
+            with self.assertRaisesRegex(datasheet.DatasheetError, "bad figure"):
+                datasheet.sample_figures(folder, "tt", "phase_error_deg")
 
     def test_samples_in_numeric_order(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -163,7 +180,7 @@ class FiguresTest(unittest.TestCase):
                 with open(os.path.join(folder, "tt_sample_%d" % sample, "post.log"), "w") as handle:
                     handle.write("phase_error_deg = %g\n" % value)
             found = datasheet.sample_figures(folder, "tt", "phase_error_deg")
-        self.assertEqual(found, [(1, 3.5), (2, 2.5), (10, 1.5)])
+        self.assertEqual(found, ([(1, 3.5), (2, 2.5), (10, 1.5)], []))
 
 
 class LeesonTest(unittest.TestCase):
@@ -213,8 +230,22 @@ class SheetTest(unittest.TestCase):
         self.assertIn("* - slope\n     - -12.5\n     - -12.5\n     - -12.5\n", text)
         self.assertIn("     - lo, abc1234\n     - met\n", text)
         self.assertIn("* - absent\n     - not measured in this run\n", text)
-        self.assertIn("The startup plot is not measured in this run.", text)
+        self.assertIn("The startup plot is not measured in this run (no lo bench at tt).", text)
         self.assertNotIn("datasheet_startup.png", text)
+
+    def test_failed_lo_run_reads_not_measured(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run, sheet = self.make_run(folder, case("datasheet_values.csv"))
+            lo = os.path.join(folder, "run", "spec", "lo", "tt")
+            os.makedirs(lo)
+            for name in ("lo_wave.txt", "post.log"):
+                with open(os.path.join(lo, name), "w") as handle:
+                    handle.write("")
+            datasheet.generate([run], sheet, os.path.join(folder, "config.toml"))
+            with open(sheet) as handle:
+                text = handle.read()
+        self.assertIn("The startup plot is not measured in this run (spec/lo/tt/post.log gives no startup_ns, "
+                      "done_ns, code).", text)
 
     def test_missing_marker_fails(self):
         with tempfile.TemporaryDirectory() as folder:

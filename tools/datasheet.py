@@ -40,6 +40,10 @@ class DatasheetError(ValueError):
     pass
 
 
+class NotMeasured(Exception):
+    pass
+
+
 # ------------------------------------------------------------------------------
 # Configuration
 # ------------------------------------------------------------------------------
@@ -212,8 +216,9 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 def read_figures(path):
     """{name: value} of the "name = number" lines of a post or command log.
 
-    A missing log gives None, which the caller reports as not measured. A
-    figure line whose value is no finite number fails.
+    A missing log gives None and a failed run's log an empty dict, which the
+    callers report as not measured. A figure line whose value is no finite
+    number fails.
     """
     if not os.path.isfile(path):
         return None
@@ -230,14 +235,26 @@ def read_figures(path):
             if not math.isfinite(value):
                 raise DatasheetError("%s:%d: figure is not finite" % (path, number))
             found[match.group(1)] = value
-    if not found:
-        raise DatasheetError("%s holds no figures" % path)
     return found
 
 
+def needed_figures(path, names):
+    """Figures of one log, or NotMeasured naming what is missing."""
+    figures = read_figures(path)
+    if figures is None:
+        raise NotMeasured("no %s" % path)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise NotMeasured("%s gives no %s" % (path, ", ".join(missing)))
+    return figures
+
+
 def sample_figures(bench_folder, corner, name):
-    """[(sample, value)] of one figure over the mismatch runs of a corner."""
-    found = []
+    """[(sample, value)] of one figure over the mismatch runs of a corner.
+
+    Samples whose run gave no such figure are returned apart, by number.
+    """
+    found, failed = [], []
     for folder in glob.glob(os.path.join(bench_folder, corner + "_sample_*")):
         sample = int(folder.rsplit("_", 1)[1])
         figures = None
@@ -246,9 +263,10 @@ def sample_figures(bench_folder, corner, name):
             if figures is not None:
                 break
         if figures is None or name not in figures:
-            raise DatasheetError("%s gives no %s" % (folder, name))
-        found.append((sample, figures[name]))
-    return sorted(found)
+            failed.append(sample)
+        else:
+            found.append((sample, figures[name]))
+    return sorted(found), sorted(failed)
 
 
 def corner_temperature(config, corner):
@@ -317,7 +335,7 @@ def tuning_plot(run, out):
     folder = os.path.join(run["path"], "spec", "model")
     corners = [c for c in CORNERS if os.path.isfile(os.path.join(folder, c, "model_tuning.csv"))]
     if not corners:
-        return None
+        raise NotMeasured("no model bench")
     vsearch = deck.read(os.path.join(ROOT, "benches", "design.param"), ["vsearch"])["vsearch"]
     columns = 2 if len(corners) > 1 else 1
     lines = (len(corners) + 1) // 2 if len(corners) > 1 else 1
@@ -384,9 +402,9 @@ def envelope(time, values, width):
 def startup_plot(run, out):
     folder = os.path.join(run["path"], "spec", "lo", "tt")
     wave = os.path.join(folder, "lo_wave.txt")
-    figures = read_figures(os.path.join(folder, "post.log"))
-    if not os.path.isfile(wave) or figures is None:
-        return None
+    if not os.path.isfile(wave):
+        raise NotMeasured("no lo bench at tt")
+    figures = needed_figures(os.path.join(folder, "post.log"), ("startup_ns", "done_ns", "code"))
     t_en = deck.read(os.path.join(folder, "run.sp"), ["t_en"])["t_en"]
     try:
         time, waves = edges.read_waves(wave)
@@ -395,9 +413,6 @@ def startup_plot(run, out):
     needed = ("tank_p", "tank_n", "vreg", "code2", "code1", "code0", "done")
     if any(name not in waves for name in needed):
         raise DatasheetError("%s lacks one of %s" % (wave, ", ".join(needed)))
-    for name in ("startup_ns", "done_ns", "code"):
-        if name not in figures:
-            raise DatasheetError("%s/post.log gives no %s" % (folder, name))
 
     level = max(waves["vreg"]) / 2
     ns = [(t - t_en) * 1e9 for t in time]
@@ -436,18 +451,16 @@ def startup_plot(run, out):
 def phases_plot(run, out):
     folder = os.path.join(run["path"], "spec", "quad", "tt_sample_1")
     wave = os.path.join(folder, "quad_phases.txt")
-    figures = read_figures(os.path.join(folder, "post.log"))
-    if not os.path.isfile(wave) or figures is None:
-        return None
+    if not os.path.isfile(wave):
+        raise NotMeasured("no quad bench at tt")
+    figures = needed_figures(os.path.join(folder, "post.log"),
+                             ("phase_error_deg", "duty_min_pct", "duty_max_pct", "f_lo_ghz"))
     try:
         time, waves = edges.read_waves(wave)
     except edges.WaveError as error:
         raise DatasheetError(str(error)) from error
     if any(name not in waves for name in edges.PHASES):
         raise DatasheetError("%s lacks one of the four phases" % wave)
-    for name in ("phase_error_deg", "duty_min_pct", "duty_max_pct", "f_lo_ghz"):
-        if name not in figures:
-            raise DatasheetError("%s/post.log gives no %s" % (folder, name))
 
     end = time[-1]
     start = end - 2.5 / (figures["f_lo_ghz"] * 1e9)
@@ -472,12 +485,12 @@ def noise_plot(run, config, out):
     folder = os.path.join(run["path"], "spec", "model")
     corners = [c for c in CORNERS if os.path.isfile(os.path.join(folder, c, "command.log"))]
     if not corners:
-        return None
+        raise NotMeasured("no model bench")
     constants = model_constants()
     figure, axes = plt.subplots(figsize=SIZE)
     at_offset = []
     for corner in corners:
-        figures = read_figures(os.path.join(folder, corner, "command.log"))
+        figures = needed_figures(os.path.join(folder, corner, "command.log"), ("pn_dbc",))
         curve = leeson_curve(figures, corner_temperature(config, corner), constants)
         axes.semilogx(OFFSETS, curve, lw=1.0, label=corner)
         at_offset.append("%.1f dBc/Hz at %s" % (figures["pn_dbc"], corner))
@@ -494,12 +507,24 @@ def noise_plot(run, config, out):
             % (constants[2], run["commit"], ", ".join(at_offset)))
 
 
-def quadrature_plot(run, out):
-    folder = os.path.join(run["path"], "spec", "quad")
-    found = {c: sample_figures(folder, c, "phase_error_deg") for c in CORNERS}
-    found = {c: v for c, v in found.items() if v}
+def sampled(folder, name):
+    """Samples of each corner with the figure, and a note on those without."""
+    found, notes = {}, []
+    for corner in CORNERS:
+        samples, failed = sample_figures(folder, corner, name)
+        if samples:
+            found[corner] = samples
+        if failed:
+            notes.append("%s sample %s" % (corner, ", ".join(str(n) for n in failed)))
     if not found:
-        return None
+        raise NotMeasured("no %s in %s" % (name, folder))
+    note = " No figure came from %s." % "; ".join(notes) if notes else ""
+    return found, note
+
+
+def quadrature_plot(run, out):
+    found, note = sampled(os.path.join(run["path"], "spec", "quad"), "phase_error_deg")
+
     figure, axes = plt.subplots(figsize=SIZE)
     for index, (corner, samples) in enumerate(found.items()):
         axes.plot([s + 0.15 * index for s, _ in samples], [v for _, v in samples], "o", ms=4, label=corner)
@@ -512,22 +537,31 @@ def quadrature_plot(run, out):
     axes.grid(alpha=0.3)
     stamp(axes, "quad, %s" % run["commit"])
     save(figure, out, "quad bench of the run at %s" % run["commit"])
+
     parts = ["%d samples at %s, largest %.2f degrees" % (len(v), c, max(x for _, x in v))
              for c, v in found.items()]
     return ("Untrimmed phase error of each mismatch sample (quad bench, run at commit %s): %s. The dashed line "
-            "is the limit of 3 degrees." % (run["commit"], "; ".join(parts)))
+            "is the limit of 3 degrees, which the specification applies to mean plus three sigma.%s"
+            % (run["commit"], "; ".join(parts), note))
 
 
 def calmc_plot(run, out):
     folder = os.path.join(run["path"], "spec", "calmc")
-    found = {c: sample_figures(folder, c, "margin_min_pct") for c in CORNERS}
-    found = {c: v for c, v in found.items() if v}
-    if not found:
-        return None
+    margins, note = sampled(folder, "margin_min_pct")
+    landings, _ = sampled(folder, "landed")
+
+    # a sample that does not land prints a margin of -100%, so it is counted apart
+    landed = {c: {s for s, x in v if x == 1} for c, v in landings.items()}
+    found = {c: [x for s, x in v if s in landed.get(c, set())] for c, v in margins.items()}
+    lost = {c: len(v) - len(found[c]) for c, v in margins.items()}
+    values = [x for v in found.values() for x in v]
+    if not values:
+        raise NotMeasured("no cal-mc sample landed")
+
     figure, axes = plt.subplots(figsize=SIZE)
-    values = [x for v in found.values() for _, x in v]
-    bins = [math.floor(min(values + [0])) + k for k in range(int(math.ceil(max(values) - min(values + [0]))) + 2)]
-    axes.hist([[x for _, x in v] for v in found.values()], bins=bins, stacked=True, label=list(found))
+    low = math.floor(min(values + [0]))
+    bins = [low + k for k in range(int(math.ceil(max(values))) - low + 2)]
+    axes.hist(list(found.values()), bins=bins, stacked=True, label=list(found))
     axes.axvline(20, color="k", lw=0.8, ls="--", label="stretch limit")
     axes.axvline(0, color="k", lw=0.8, ls=":", label="band edge")
     axes.set_xlabel("margin of the landed code (%)")
@@ -536,10 +570,14 @@ def calmc_plot(run, out):
     axes.grid(alpha=0.3)
     stamp(axes, "calmc, %s" % run["commit"])
     save(figure, out, "calmc bench of the run at %s" % run["commit"])
-    parts = ["%d samples at %s, least %.1f%%" % (len(v), c, min(x for _, x in v)) for c, v in found.items()]
+
+    parts = ["%d samples at %s, least %s" % (len(margins[c]), c, "%.1f%%" % min(v) if v else "none landed")
+             for c, v in found.items()]
+    unlanded = ["%d at %s" % (n, c) for c, n in lost.items() if n]
     return ("Varactor margin of the code that the search lands on, for each mismatch sample of the cal-mc run "
-            "on the model (run at commit %s): %s. Below 0%% the landed code does not cover the band."
-            % (run["commit"], "; ".join(parts)))
+            "on the model (run at commit %s): %s. Below 0%% the landed code does not cover the band.%s%s"
+            % (run["commit"], "; ".join(parts),
+               " Samples that did not land: %s." % ", ".join(unlanded) if unlanded else "", note))
 
 
 # ------------------------------------------------------------------------------
@@ -652,9 +690,9 @@ def replace_block(text, name, lines):
     return head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + "\n" + tail
 
 
-def figure_block(name, caption):
+def figure_block(name, caption, reason):
     if caption is None:
-        return ["The %s plot is %s." % (name, NOT_MEASURED)]
+        return ["The %s plot is %s (%s)." % (name, NOT_MEASURED, reason)]
     return [".. figure:: datasheet_%s.png" % name, "", "   " + caption]
 
 
@@ -688,10 +726,10 @@ def generate(runs, sheet=SHEET, config_path=CONFIG):
              ("calmc", lambda out: first(runs, lambda run: calmc_plot(run, out))))
     for name, make in plots:
         path = os.path.join(output, "datasheet_%s.png" % name)
-        caption = make(path)
+        caption, reason = make(path)
         if caption is None and os.path.exists(path):
             os.remove(path)
-        blocks["figure " + name] = figure_block(name, caption)
+        blocks["figure " + name] = figure_block(name, caption, reason)
     try:
         with open(sheet) as handle:
             text = handle.read()
@@ -705,11 +743,14 @@ def generate(runs, sheet=SHEET, config_path=CONFIG):
 
 
 def first(runs, make):
+    """Caption from the first run that has the plot's data, else the reason."""
+    reasons = []
     for run in runs:
-        caption = make(run)
-        if caption is not None:
-            return caption
-    return None
+        try:
+            return make(run), None
+        except NotMeasured as reason:
+            reasons.append(str(reason).replace(run["path"] + os.sep, ""))
+    return None, reasons[0]
 
 
 def main(argv=None):
