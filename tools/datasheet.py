@@ -636,7 +636,7 @@ def corner_table(config):
         passives = entry.get("res", "typical")
         rows.append([entry["name"], entry["process"], "%.2f" % entry["vdd"], "%g" % entry["temp"], passives,
                      "%g" % entry.get("params", {}).get("vref", float("nan"))])
-    return ["The corners of every row are listed below."] + [""] + list_table(
+    return list_table(
         ["Corner", "Process", "vdd (V)", "Temperature (C)", "Passives", "vref (V)"], rows)
 
 
