@@ -126,9 +126,9 @@ def main():
 
     rp = blocks.tank_loss(header, netlist, root, folder, vdd, vsearch,
                           list(enumerate(model_f)))
-    parallel = inductance * (1 + 1 / quality ** 2)
     noise = []
     for code in range(8):
+        parallel = tank.parallel_inductance(inductance, quality, model_f[code])
         loaded_q = rp[code] / (2 * math.pi * model_f[code] * parallel)
         power = tank.tank_power(measured[code][1], rp[code])
         noise.append((tank.leeson_dbc(F0, OFFSET, loaded_q, power,

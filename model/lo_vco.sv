@@ -27,6 +27,7 @@ module lo_vco (
     localparam integer STEPS      = 180;     // points over one cycle of the swing
     localparam integer PASSES     = 16;      // bisection steps of the channel balance
     localparam integer QUARTERS   = 32;      // quarter LO periods in one div16 period
+    localparam real    F_QUALITY  = 4.9e9;   // frequency at which inductor_q is given
 
     // ------------------------------------------------------------------------
     // Parameters from the file
@@ -53,7 +54,7 @@ module lo_vco (
     // first-harmonic capacitance of each curve at each code's swing
     real    harmonic  [0:MAX_ROWS][0:CODES-1];
     bit     known     [0:MAX_ROWS][0:CODES-1];
-    real    inductance_parallel;
+    real    loss_rate;
     bit     ready = 1'b0;
 
     // ------------------------------------------------------------------------
@@ -365,7 +366,7 @@ module lo_vco (
         integer row;
         integer k;
         begin
-            inductance_parallel = inductance * (1.0 + 1.0 / inductor_q ** 2);
+            loss_rate = 2.0 * PI * F_QUALITY / inductor_q;
             for (k = 0; k < CODES; k++)
                 harmonic[0][k] = first_harmonic(0, 0, 0.0, swing[k]);
             for (row = 1; row <= var_rows; row++)
@@ -425,10 +426,11 @@ module lo_vco (
         end
     endfunction
 
-    // f = 1/(2 pi sqrt(Lp C/2)) with C the capacitance of one tank node
+    // Series R-L across C/2 resonates at w^2 = 2/(L C) - (R/L)^2. The
+    // series R is taken from Q at F_QUALITY, so Q itself scales with f.
     function automatic real frequency(input logic [2:0] bits, input real v);
-        frequency = 1.0 / (2.0 * PI * $sqrt(inductance_parallel
-                                            * node_capacitance(bits, v) / 2.0));
+        frequency = $sqrt(2.0 / (inductance * node_capacitance(bits, v))
+                          - loss_rate ** 2) / (2.0 * PI);
     endfunction
 
     initial begin

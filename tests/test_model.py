@@ -77,6 +77,25 @@ class Figures(unittest.TestCase):
         f = tank.tank_frequency(2e-9, 10, 1045e-15)
         self.assertAlmostEqual(f / 1e9, 4.8989, places=3)
 
+    def test_tank_frequency_away_from_q_point(self):
+        # the differential admittance j w C/2 + 1/(R + j w L) is real at f
+        inductance, capacitance = 2e-9, 930e-15
+        series = 2 * math.pi * 4.9e9 * inductance / 10
+        f = tank.tank_frequency(inductance, 10, capacitance)
+        w = 2 * math.pi * f
+        admittance = 1j * w * capacitance / 2 + 1 / (series + 1j * w * inductance)
+        self.assertLess(abs(admittance.imag), 1e-9)
+        self.assertAlmostEqual(f / 1e9, 5.1958, places=3)
+        fixed_q = 1 / (2 * math.pi * math.sqrt(2.02e-9 * capacitance / 2))
+        self.assertGreater(f - fixed_q, 2e6)
+
+    def test_parallel_inductance(self):
+        self.assertAlmostEqual(tank.parallel_inductance(2e-9, 10, 4.9e9), 2.02e-9)
+        self.assertAlmostEqual(tank.parallel_inductance(2e-9, 10, 9.8e9) / 1e-9,
+                               2.005, places=6)
+        with self.assertRaises(tank.ModelError):
+            tank.parallel_inductance(2e-9, 10, 0)
+
     def test_leeson_hand_value(self):
         # 2 * 4 * 1.380649e-23 * 300 / 1 mW * (5 GHz / (2 * 10 * 1 MHz))^2
         value = tank.leeson_dbc(5e9, 1e6, 10, 1e-3, 300, 4)

@@ -15,8 +15,9 @@ MODEL = os.path.join(ROOT, "model", "lo_vco.sv")
 
 
 def closed_form(node_capacitance, inductance=2e-9, quality=10.0):
-    parallel = inductance * (1 + 1 / quality ** 2)
-    return 1 / (2 * math.pi * math.sqrt(parallel * node_capacitance / 2))
+    series = 2 * math.pi * 4.9e9 * inductance / quality
+    square = 2 / (inductance * node_capacitance) - (series / inductance) ** 2
+    return math.sqrt(square) / (2 * math.pi)
 
 
 @unittest.skipUnless(shutil.which("iverilog"), "Icarus is not installed")

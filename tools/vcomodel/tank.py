@@ -63,12 +63,28 @@ def resample(xs, ys, grid):
     return [lotank.interpolate(xs, ys, x) for x in grid]
 
 
+F_QUALITY = 4.9e9           # inductor_q is given at this frequency
+
+
 def tank_frequency(inductance, quality, node_capacitance):
-    """f = 1/(2 pi sqrt(Lp C/2)), Lp = L(1 + 1/Q^2), C of one tank node."""
+    """Series R-L across C/2, w^2 = 2/(L C) - (R/L)^2, C of one tank node.
+
+    R/L = 2 pi F_QUALITY / Q, so the inductor's Q scales with the frequency.
+    """
     if inductance <= 0 or quality <= 0 or node_capacitance <= 0:
         raise ModelError("inductance, Q and capacitance must be positive")
-    parallel = inductance * (1 + 1 / quality ** 2)
-    return 1 / (2 * math.pi * math.sqrt(parallel * node_capacitance / 2))
+    square = (2 / (inductance * node_capacitance)
+              - (2 * math.pi * F_QUALITY / quality) ** 2)
+    if not square > 0:
+        raise ModelError("the tank does not resonate")
+    return math.sqrt(square) / (2 * math.pi)
+
+
+def parallel_inductance(inductance, quality, frequency):
+    """Lp = L (1 + 1/Q(f)^2), Q(f) = Q f / F_QUALITY."""
+    if inductance <= 0 or quality <= 0 or frequency <= 0:
+        raise ModelError("inductance, Q and frequency must be positive")
+    return inductance * (1 + (F_QUALITY / (quality * frequency)) ** 2)
 
 
 # ------------------------------------------------------------------------------
