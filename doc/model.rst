@@ -8,10 +8,11 @@ lerwick-lo real-number model
 The model ``lo_vco`` (model/lo_vco.sv) describes the VCO and the LO divider
 for Icarus (``iverilog -g2012``). The tank frequency is
 
-    f = 1 / (2 pi sqrt(Lp C/2)),    Lp = L (1 + 1/Q^2)
+    (2 pi f)^2 = 2 / (L C) - (R/L)^2,    R/L = 2 pi 4.9 GHz / Q
 
-with L and Q those of the lumped tank inductor and C the capacitance of one
-tank node in the differential mode:
+which is the resonance of the inductor's series R and L across C/2. L and Q
+are those of the lumped tank inductor, with Q given at 4.9 GHz, and C is the
+capacitance of one tank node in the differential mode:
 
     C = c_fixed + c_load + sum of c_bit over the set code bits
         + H[varactor](vtune, A) + H[pair](A)
@@ -130,7 +131,11 @@ No transistor frequency is used to fit any parameter.
 benches/model.py runs at each corner. It first runs one transistor VCO
 transient (benches/model/vco.sp): regulator, amplitude loop, extracted core,
 inductor and both buffers, with vdd and vref ramped from zero before en and
-vtune at vsearch. Code 0 is read over 170 to 180 ns, and each later code is
+vtune at vsearch. vtune is fed through 1 kohm and held by a 40 um by 40 um
+MIM at the pin, as a loop filter's shunt capacitor would hold it. The block
+runs hold vtune with a source, and fed through 1 kohm alone the pin carries
+the varactors' second harmonic, which lowered the transistors' code 0 by
+0.13%. Code 0 is read over 170 to 180 ns, and each later code is
 read over the last 10 ns of a 20 ns hold after its bank switch. The divider's
 clock pair is stood in for by a 4 um by 4 um MIM on each buffer output,
 because the toggling divider doubled the CPU time. The AC load deck uses the
@@ -145,7 +150,7 @@ over the eight codes. model.pn_dbc is the worst over the codes of
 
 with f0 = 5 GHz, df = 1 MHz and F = 4. Ps = (2 A)^2 / (2 RP) is the power of
 the differential swing 2A across the differential RP, and QL = RP / (2 pi f
-Lp). RP comes from an AC run of the whole tank (inductor, core with the pair
+Lp), with Lp = L (1 + (R / (2 pi f L))^2) at the model's frequency. RP comes from an AC run of the whole tank (inductor, core with the pair
 held off, buffers, detector) at the model's frequency of each code. The
 oscillating pair's own conductance is not in RP. The figure is an estimate,
 because ngspice has no periodic noise analysis.

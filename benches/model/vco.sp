@@ -37,8 +37,9 @@ venable en_src   0 pwl(0 0 {t_en} 0 {t_en+200p} {vdd})
 renable en_src   en 50
 vvref   vref_src 0 pwl(0 0 {t_power} {vref})
 rvref   vref_src vref 1k
-* A loop filter holds vtune with its shunt capacitor. Without one the
-* varactor gates carry a second harmonic that moved code 0 by 0.13%.
+* vtune is held by a loop filter's shunt capacitor. Fed through 1 kohm
+* alone, the varactor gates carry the tank's second harmonic, which the
+* model's block runs do not see.
 vvtune  tune_src 0 {vsearch}
 rvtune  tune_src vtune 1k
 xcvtune vtune    0 cap_cmim w=40u l=40u
