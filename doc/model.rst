@@ -170,88 +170,114 @@ frequencies at vtune 0.1 and 1.0 V. A search that fails prints -100.
 5. Results
 ==========
 
-The results below come from single runs at tt on the extracted core with
-the branch's state at the time of writing (``signoff sim`` of the model and
-calmc benches). The other three corners and ``make cal-mc`` were not run.
+The results below come from single runs of ``signoff sim`` on the extracted
+core at each corner, with the model bench as committed. The row
+model_match is missed at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
      - Limit
    * - model.freq_error_pct
-     - 1.039 (code 0)
+     - 0.896
+     - 1.274
+     - 3.127
+     - 0.784
      - at most 0.5
    * - model.pn_dbc
-     - -112.50 (code 0, RP 561 ohm, QL 8.61, swing 0.373 V)
-     - at most -105 (stretch -108)
-   * - model bench CPU time
-     - 297 s
-     - about 300 s
-   * - calmc.margin_min_pct, 20 samples
-     - 15.0 to 23.9, every sample landed (15 on code 3, 5 on code 2)
-     - at least 20 (stretch)
-   * - cal-mc CPU time per sample
-     - 2.5 to 2.8 s
-     - about 6 s
+     - -112.32
+     - -110.07
+     - -52.72
+     - -114.42
+     - at most -105
+   * - model bench CPU time (s)
+     - 222
+     - 209
+     - 202
+     - 238
+     - about 300
 
-The model reads low at every code, by 1.04% at code 0 and 0.66% at code 7,
-which is 15 to 20 fF too much capacitance per node. The transistor and
-model frequencies at tt are given below.
+The worst code is code 0 at every corner. The signed error of each code,
+(f_model - f_transistor) / f_transistor in %, is given in the table below.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - Transistors (GHz)
-     - Model (GHz)
-     - Swing (V)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - 0
-     - 5.1875
-     - 5.1336
-     - 0.373
+     - -0.896
+     - -1.274
+     - -3.127
+     - -0.784
    * - 1
-     - 5.1180
-     - 5.0725
-     - 0.399
+     - -0.765
+     - -0.931
+     - -1.697
+     - -0.736
    * - 2
-     - 5.0467
-     - 5.0074
-     - 0.415
+     - -0.670
+     - -0.726
+     - -1.030
+     - -0.666
    * - 3
-     - 4.9849
-     - 4.9474
-     - 0.420
+     - -0.655
+     - -0.677
+     - -1.005
+     - -0.683
    * - 4
-     - 4.9201
-     - 4.8883
-     - 0.425
+     - -0.565
+     - -0.518
+     - -0.724
+     - -0.632
    * - 5
-     - 4.8615
-     - 4.8321
-     - 0.427
+     - -0.538
+     - -0.498
+     - -0.631
+     - -0.606
    * - 6
-     - 4.8040
-     - 4.7739
-     - 0.427
+     - -0.574
+     - -0.501
+     - -0.648
+     - -0.658
    * - 7
-     - 4.7526
-     - 4.7212
-     - 0.426
+     - -0.625
+     - -0.537
+     - -0.689
+     - -0.714
 
-An earlier run of the same bench at tt, with the toggling divider in the
-transient, code 0 read over 235 to 250 ns and 30 ns holds, took about 14
-CPU-minutes and gave 0.616% (code 0) and -113.18 dBc/Hz. Its transistor
-frequencies agree with the run above within 0.15%, but code 0 had swung up
-to 0.404 V against 0.373 V, and its load run had no clock wire load
-(33.0 fF against 38.8 fF). The model moves more with the swing than the
-transistors do, so the 180 ns start-up of the current schedule leaves code 0
-short of its settled swing, and the stand-in MIM loads the buffers 2.8 fF
-more than the real divider with its wire load (36.0 fF).
+At ss_cold the transistor VCO has not started by the code 0 window (swing
+0.3 mV at code 0, 1.6 mV at code 1 and 98 mV at code 2), so its first three
+codes and its phase-noise figure do not describe an oscillating tank. The
+180 ns start-up is too short there, and code 0 at ss_hot (0.306 V) is also
+short of the amplitude loop's set point.
+
+5.1 Residual
+------------
+
+The model reads low at every code and corner. Sine-driven transients of
+the extracted core at tt (code 0, 5.18 GHz, vbias 0.618 V) locate the
+rest. With both tank nodes driven differentially and vtune held by a
+source, the core's first-harmonic capacitance agrees with the model's
+block runs within 0.2 fF at 5 mV, 0.358 V and 0.373 V. The transistor
+tank, however, carries a common-mode second harmonic of 37 mV, driven by
+the pair's even-order current into the tank's common-mode impedance. Adding
+it to the driven core, at the phase read from the VCO run, takes 10 fF per
+node off the first-harmonic capacitance, which is about 0.5% of frequency.
+The model has no common-mode term. Its tank common mode is 0.8 V, where
+the transistor tank sits at 0.745 V, but that moves the core by only
+0.9 fF. About 7 fF per node at tt is still unexplained.
 
 Note that the cal-mc margins inherit this offset, so they are not yet a
-statement about the transistors. ``make model`` writes the tuning curves of
-every corner over the transistors' points to doc/model_tuning.png, and
-``make cal-mc`` writes the margin histogram to doc/calmc_margin.png. Neither
-plot has been made yet.
+statement about the transistors.
+``make model`` writes the tuning curves of every corner over the
+transistors' points to doc/model_tuning.png, and ``make cal-mc`` writes the
+margin histogram to doc/calmc_margin.png. Neither plot has been made yet.
