@@ -10,8 +10,8 @@
 * Schedule
 * ------------------------------------------------------------------------------
 
-* vtune moves at 5 V/us (125 mV a reference period), no faster than a tuning
-* loop moves it. Each end of the control range is read after t_settle, five
+* vtune moves at 10 V/us (250 mV a reference period), no faster than a
+* tuning loop moves it. Each end of the control range is read after t_settle, five
 * time constants of the slowest bias node. en rises 35 ns after vdd and vref
 * are up, the time the amplitude loop's precharge needs through the vref
 * pin's 1 kohm.
@@ -19,9 +19,9 @@
 .param t_en         = 40n
 .param t_kick_end   = {t_en + 150n}
 .param t_search_end = 810n
-.param vtune_slew   = 5e6
+.param vtune_slew   = 10e6
 .param t_settle     = 60n
-.param t_window     = 20n
+.param t_window     = 10n
 .param t_high_start = {t_search_end + (vsearch - 0.1)/vtune_slew + t_settle}
 .param t_high_end   = {t_high_start + t_window}
 .param t_low_start  = {t_high_end + 0.9/vtune_slew + t_settle}

@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
 from lomeasure import envelope, spice  # noqa: E402
 from vcomodel import blocks, params, run, tank, wave  # noqa: E402
 
-T_FIRST = 180e-9            # code 0 read at the end of start-up
+T_FIRST = 300e-9            # code 0 read at the end of start-up, 200 ns after en at ss_cold
 T_HOLD = 20e-9              # each later code
 T_WINDOW = 10e-9            # read at the end of each hold
 EDGE = 100e-12

@@ -1087,3 +1087,83 @@ are those of the locked corners. The whole circuit at the
 crossings (``make crossings-lo``) was not run. The quad and toggle rows
 are of the divider of note 4.18 (commit e4d5547); the earlier divider gave
 37.7 to 37.9% duty at ss_cold_hv and 34.0 to 34.5% at ff_hot_lv.
+
+8. Model and logic views
+========================
+
+8.1 Search on the model met an unknown bank code
+------------------------------------------------
+
+The first cal-mc run (tt, 20 samples) stopped every sample with "code is
+unknown while en is high". lo_search resets only on a falling en, and en
+started at 0, so code stayed unknown until the first reference edge, after en
+had risen. The cal-mc top now starts en unknown and drives it low at 1 ns.
+
+8.2 Varactor sweep on the whole extracted core too slow
+-------------------------------------------------------
+
+1225 AC points of the varactor channel on the whole extracted core took
+125 CPU-s at tt, because each point solves the whole core. The sweep now runs
+on the elements that touch var_p and var_n, with their other nodes tied to
+vss, in 6 CPU-s, and the branch C agrees within 2 fF. Reducing all 25
+varactor rows for 8 swings in Icarus took over 100 CPU-s; a lookup by
+bisection, 180 points a cycle and one reduction per swing value, done only
+when first needed, bring a model sweep to about 10 s.
+
+8.3 Transistor run of the model bench
+-------------------------------------
+
+With the toggling divider, the stopped TSPC and the standard-cell bank
+drivers, the model bench's VCO transient ran at about 1.9 CPU-s per simulated
+ns (tt). Without the TSPC and the drivers it ran at about 1.0, and with the
+divider's clock pair replaced by a MIM of its input capacitance at about
+0.55. The transistor frequencies moved by less than 0.15%. Code 0 was first
+read 130 ns after en, before the tank at ss_cold had started (swing 0.3 mV,
+model_match 3.1% and pn -52.7 dBc/Hz there), so it is now read 260 ns after
+en. ss_hot then gave 0.480% and ss_cold 0.636%.
+
+8.4 Model frequency against the transistors
+-------------------------------------------
+
+The model reads low at every code and corner. Three attempts at tt are
+recorded. The first bench gave 1.038% (code 0). Sine-driven transients of
+the extracted core at tt (code 0, 5.19 GHz) agreed with the block AC runs
+within 0.2 fF for a purely differential drive with vtune held by a source,
+so the block runs and the first-harmonic reduction are sound. Fed through
+1 kohm alone, vtune carried the varactors' second harmonic, and the driven
+core fell to 902.2 fF from 913 fF. The bench now holds vtune with a 40 um
+MIM at the pin, as a loop filter's shunt capacitor would, which gave 0.940%.
+The model then took the series R-L resonance, (2 pi f)^2 = 2/(L C) - (R/L)^2,
+in place of Q fixed at 4.9 GHz, which gave 0.896% at tt, 1.274% at ss_hot
+and 0.784% at ff_cold. A run with the tank nodes saved showed a common-mode
+second harmonic of 37 mV and a tank DC of 0.745 V against the 0.8 V of the
+block runs. The second harmonic takes about 10 fF per node off the
+first-harmonic capacitance (0.5% of frequency), and the model has no
+common-mode term. About 7 fF per node at tt is still unexplained. The
+varactor channel's mean sat at +13.8 mV instead of 0 V, which points to
+rectification in its junction. Not fixed yet.
+
+8.5 Search bench
+----------------
+
+In Icarus 13, ``$isunknown`` of a concatenation returned 1 inside an
+expression although every bit was known, and 22 of 57 checks of one group
+failed with correct outputs. The bench finds unknown bits with a reduction
+XOR. An automatic task that waited and wrote an output argument into an
+array element with a variable index crashed vvp (exit 139); the planner now
+solves into locals. One case raised en exactly on a reference edge, and the
+synchroniser and the bench's window schedule then disagreed by one edge;
+every en edge of the bench now falls between reference edges. The slow and
+fast tanks of the bench carry wider varactors than the design, so that 25
+and 38 counts can be reached at every step.
+
+8.6 Search logic through the stock flow
+---------------------------------------
+
+The logic went through the kit's stock OpenROAD flow (slow and fast corners
+repaired together, one thread) with no routing, DRC or antenna violation,
+so no design change was made. Timing is judged with the kit's own slow and
+fast Liberty, revision 0.1.4, while the flow's platform copies are revision
+0.1.3, and the slow corner's ref_clk setup slack moved from 10.71 ns to
+10.63 ns between them. The router's DRC report is empty when the layout is
+clean, so its count is checked against the router's last logged count.

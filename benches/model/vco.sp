@@ -24,7 +24,9 @@
 .param t_first = @T_FIRST@
 .param t_hold  = @T_HOLD@
 .param t_stop  = {t_first + 7*t_hold}
+.param t_kick_end = {t_en + 150n}
 .csparam t_stop = {t_stop}
+.csparam t_kick_end = {t_kick_end}
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -46,7 +48,7 @@ xcvtune vtune    0 cap_cmim w=40u l=40u
 * Bank lines through 1 kohm, plates from the vreg level as in the top level
 @CODES@
 
-* Seeded noise current into the tank, as in the lo bench
+* Seeded noise current into the tank, as in the lo bench, off from t_kick_end
 ikick   tank_p tank_n dc 0 trrandom(2 40p 0 1.12u 0)
 
 * ------------------------------------------------------------------------------
@@ -81,7 +83,11 @@ cw_b0   bank0 0 10f
 
 .control
 save tank_p tank_n vbias
+stop when time > $&t_kick_end
 tran 10p $&t_stop 0 2p
+delete all
+alter ikick trrandom = [ 2 1 0 0 0 ]
+resume
 let vdiff = v(tank_p) - v(tank_n)
 wrdata vco_wave.txt vdiff v(vbias)
 .endc
