@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import resource
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
@@ -48,12 +47,6 @@ def read_search(lines):
     return found
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     root = os.getcwd()
     folder, header, netlist, vdd, _ = run.corner()
@@ -80,7 +73,7 @@ def main():
     print("f_max_ghz = %.4f" % (found["high"] / 1e9))
     # a failed search has no landed code, so it reads as no margin at all
     print("margin_min_pct = %.2f" % (margin if landed else -100.0))
-    print("cpu_s = %.1f" % cpu_seconds())
+    print("cpu_s = %.1f" % run.cpu_seconds())
     return 0
 
 

@@ -5,7 +5,6 @@
 import csv
 import math
 import os
-import resource
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
@@ -66,12 +65,6 @@ def transistor_run(root, folder, vdd):
         results.append(wave.window_figures(time_points, difference, vbias,
                                            stop - T_WINDOW, stop))
     return results
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -172,7 +165,7 @@ def main():
     print("rp_ohm = %.1f" % pn_rp)
     print("loaded_q = %.2f" % pn_q)
     print("pn_dbc = %.2f" % pn)
-    print("cpu_s = %.1f" % cpu_seconds())
+    print("cpu_s = %.1f" % run.cpu_seconds())
     return 0
 
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import resource
 import subprocess
 
 from lomeasure import deck
@@ -52,3 +53,10 @@ def icarus(root, folder, top, name, plusargs, extra=()):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ModelError("%s: model run failed, see %s.log" % (name, name))
     return result.stdout.splitlines()
+
+
+def cpu_seconds():
+    """CPU time of this process and the simulators it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
