@@ -58,7 +58,7 @@ xc_bn   tank_n  0       cap_cmim w=4.47u l=4.47u
 set num_threads=1
 save v(tank_p) v(tank_n) v(vreg) v(vbias) v(ref_amp) i(vdd) i(vamp)
 stop when time > $&t_kick_end
-tran 3p $&tstop 0 3p
+tran 2p $&tstop 0 2p
 delete all
 alter ikick trrandom = [ 2 1 0 0 0 ]
 resume
