@@ -19,8 +19,8 @@ through the inductor centre tap. An amplitude loop holds its single-ended
 swing near 0.4 V peak to keep the drain at or below 1.32 V. A 3-bit MIM bank is
 chosen once after enable by a binary search that counts the VCO over sixteen
 against four reference periods. The varactor control pin (vtune) then tunes
-within the band. A static latch ring divides the tank by two into the four
-phases.
+within the band. A CML latch ring clocked by the tank divides it by two, and
+one NOR stage of the opposite 50% phases forms each 25% phase.
 
 1.1 Block diagram
 -----------------
