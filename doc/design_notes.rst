@@ -622,6 +622,14 @@ read after done (782.7 ns at every corner). A first try at 770 ns left no
 read window after done, because done_ns counts from en at 40 ns, and the
 post script rejected the run at ss_hot and ss_cold.
 
+vtune now moves at 10 V/us in place of 5, and each end of the control range
+is read over 10 ns in place of 20, which takes 140 ns off the run. With both
+changes the lo bench at the four corners took 100.4 CPU-minutes (1440 to
+1571 s a corner), against 141.4 for commit 2d5a8e2, with the drain at most
+1.305 V (ff_cold) and tune_up and tune_down within 1.1 MHz of the 5 V/us
+run. Holding the amp bench at a 3 ps step in place of 2 ps saved nothing,
+so it stays at 2 ps.
+
 3. Search logic
 ===============
 
@@ -948,8 +956,8 @@ duty 25.1 to 25.9%). 32 um PMOS raised it to 86.9% but widened the duty to
 30.6 to 31.3%, and 32 um PMOS with 11 um NMOS gave 83.7% at 27.2 to 27.9%.
 The peak follows the pull-up strength and the duty its ratio to the
 pull-down, so no NOR size gives both at ss_hot. The lo run at ss_hot now
-reads lo_valid_ns = 594.6, the first cycle after which every phase passes
-90% of vdd up to the end of the hold. Not fixed yet. A stage that forms the
+reads lo_valid_ns = 749.0, the first cycle after which every phase passes
+90% of vdd up to the end of the hold at vsearch. Not fixed yet. A stage that forms the
 pulse on a light node and a driver for the 50 fF is the next candidate.
 
 5. Drawn core
