@@ -135,8 +135,9 @@ vtune at vsearch. vtune is fed through 1 kohm and held by a 40 um by 40 um
 MIM at the pin, as a loop filter's shunt capacitor would hold it. The block
 runs hold vtune with a source, and fed through 1 kohm alone the pin carries
 the varactors' second harmonic, which lowered the transistors' code 0 by
-0.13%. Code 0 is read over 170 to 180 ns, and each later code is
-read over the last 10 ns of a 20 ns hold after its bank switch. The divider's
+0.13%. en rises at 40 ns and the start-up noise ends 150 ns later. Code 0
+is read over 290 to 300 ns, once the tank at ss_cold has settled, and each
+later code over the last 10 ns of a 20 ns hold after its bank switch. The divider's
 clock pair is stood in for by a 4 um by 4 um MIM on each buffer output,
 because the toggling divider doubled the CPU time. The AC load deck uses the
 same stand-in, and the real divider's load is printed beside it

@@ -13,10 +13,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)),
 import ledger  # noqa: E402
 
 
-def run_folder(root, path, start, end):
+def run_folder(root, path, start, end, first="run.log.cmd"):
     folder = os.path.join(root, path)
     os.makedirs(folder)
-    for name, stamp in (("run.log.cmd", start), ("run.sp", start),
+    for name, stamp in ((first, start), ("run.sp", start),
                         ("run.log", end)):
         with open(os.path.join(folder, name), "w") as handle:
             handle.write("x\n")
@@ -35,6 +35,14 @@ class LedgerTest(unittest.TestCase):
             totals = ledger.by_bench(ledger.runs(root))
             self.assertEqual(totals["lo"], (2400.0, 1))
             self.assertEqual(totals["quad"], (50.0, 2))
+
+    def test_command_bench_counts(self):
+        with tempfile.TemporaryDirectory() as root:
+            run_folder(root, "spec/model/tt", 1000.0, 1300.0, first="command.log.cmd")
+            run_folder(root, "spec/lo/tt", 1000.0, 1100.0)
+            totals = ledger.by_bench(ledger.runs(root))
+            self.assertEqual(totals["model"], (300.0, 1))
+            self.assertEqual(totals["lo"], (100.0, 1))
 
     def test_end_is_the_last_file(self):
         with tempfile.TemporaryDirectory() as root:

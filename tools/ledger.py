@@ -6,6 +6,9 @@ import os
 import sys
 
 
+STARTS = ("run.log.cmd", "command.log.cmd")
+
+
 class LedgerError(ValueError):
     pass
 
@@ -13,17 +16,19 @@ class LedgerError(ValueError):
 def runs(root):
     """(folder relative to root, seconds) for every run under root.
 
-    A run starts when signoff writes run.log.cmd and ends with the last file
-    written in its folder. Each ngspice run has one thread, so on a machine
-    with a core free for every run the time is its CPU time.
+    A run starts when signoff writes run.log.cmd (a deck) or command.log.cmd
+    (a command bench) and ends with the last file written in its folder.
+    Each ngspice run has one thread, so on a machine with a core free for
+    every run the time is its CPU time.
     """
     if not os.path.isdir(root):
         raise LedgerError("no folder %s" % root)
     found = []
     for folder, _, files in os.walk(root):
-        if "run.log.cmd" not in files:
+        starts = [name for name in STARTS if name in files]
+        if not starts:
             continue
-        start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
+        start = min(os.path.getmtime(os.path.join(folder, name)) for name in starts)
         end = max(os.path.getmtime(os.path.join(folder, name)) for name in files)
         found.append((os.path.relpath(folder, root), end - start))
     if not found:
