@@ -630,6 +630,11 @@ changes the lo bench at the four corners took 100.4 CPU-minutes (1440 to
 run. Holding the amp bench at a 3 ps step in place of 2 ps saved nothing,
 so it stays at 2 ps.
 
+The clean-clone CI run of commit 6474462, with the model, cal-mc, search and
+flow benches and three planted faults added, spent 180.8 CPU-minutes in its
+runs (lo 90.0, amp 24.0, disturb 18.9, quad 18.2, model 16.7, calmc 6.9)
+and took 26.8 minutes on 8 cores.
+
 3. Search logic
 ===============
 

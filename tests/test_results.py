@@ -59,6 +59,24 @@ class ResultsTest(unittest.TestCase):
             lines = results.table(rows, values, ("tt", "ss_hot"))
             self.assertEqual(lines[3], "| noise | <= 3 |  | 2.5 to 8.75 |  | schematic |")
 
+    def test_every_sample_row_read_from_the_sample_logs(self):
+        config = CONFIG + '\n[[spec]]\nname = "margin"\nfigure = "calmc.margin_pct"\nmin = 0\nsamples = 3\n'
+        with tempfile.TemporaryDirectory() as folder:
+            rows = results.rows_of(write(folder, "a.toml", config))
+            for index, value in ((1, "22.5"), (2, "-3.25"), (3, "15")):
+                sample = os.path.join(folder, "calmc", "tt_sample_%d" % index)
+                os.makedirs(sample)
+                write(sample, "command.log", "landed = 1\nmargin_pct = %s\n" % value)
+            found = results.sample_values(folder, rows, ("tt", "ss_hot"))
+            self.assertEqual(found[("margin", "tt")], ((-3.25, 22.5), "model"))
+            self.assertNotIn(("margin", "ss_hot"), found)
+            write(os.path.join(folder, "calmc", "tt_sample_2"), "command.log", "landed = 1\n")
+            with self.assertRaises(results.ResultsError):
+                results.sample_values(folder, rows, ("tt",))
+            write(os.path.join(folder, "calmc", "tt_sample_2"), "command.log", "margin_pct = x1\n")
+            with self.assertRaises(results.ResultsError):
+                results.sample_values(folder, rows, ("tt",))
+
     def test_include_adds_rows(self):
         with tempfile.TemporaryDirectory() as folder:
             base = write(folder, "base.toml", CONFIG)

@@ -69,6 +69,46 @@ def values_of(path):
     return found
 
 
+def sample_values(spec_folder, rows, corners=CORNERS):
+    """{(row, corner): ((least, greatest), "model")} for rows that every
+    sample must hold, read from the samples' own logs.
+
+    signoff leaves such rows out of values.csv, so each sample folder
+    (spec/BENCH/CORNER_sample_N) is read for the line "NAME = value" of the
+    row's figure BENCH.NAME. A sample whose log lacks the line, or holds a
+    value that is not a number, fails.
+    """
+    found = {}
+    for name, spec in rows.items():
+        bench, _, figure = spec.get("figure", "").partition(".")
+        folder = os.path.join(spec_folder, bench)
+        if not spec.get("samples") or not figure or not os.path.isdir(folder):
+            continue
+        for corner in corners:
+            samples = [entry for entry in os.listdir(folder)
+                       if entry.startswith(corner + "_sample_")]
+            read = [sample_figure(os.path.join(folder, entry), figure) for entry in samples]
+            if read:
+                found[(name, corner)] = ((min(read), max(read)), "model")
+    return found
+
+
+def sample_figure(folder, figure):
+    for log in ("command.log", "post.log", "run.log"):
+        path = os.path.join(folder, log)
+        if not os.path.isfile(path):
+            continue
+        with open(path) as handle:
+            for line in handle:
+                key, equals, value = line.partition("=")
+                if equals and key.strip() == figure:
+                    try:
+                        return float(value)
+                    except ValueError as error:
+                        raise ResultsError("%s: bad %s %r" % (path, figure, value.strip())) from error
+    raise ResultsError("%s prints no %s" % (folder, figure))
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -128,7 +168,12 @@ def main(argv):
             lines.append("")
             lines.append("Configuration %s, `signoff run` at commit %s:" % (name, commit))
             lines.append("")
-            lines.extend(table(rows_of(config), values_of(values)))
+            rows = rows_of(config)
+            found = values_of(values)
+            spec_folder = os.path.dirname(os.path.abspath(values))
+            for key, value in sample_values(spec_folder, rows).items():
+                found.setdefault(key, value)
+            lines.extend(table(rows, found))
         write(readme, lines[1:])
     except ResultsError as error:
         print("results: %s" % error, file=sys.stderr)
