@@ -105,14 +105,17 @@ signoff: rtl pex
 # ------------------------------------------------------------------------------
 
 # model against the transistors at every corner, and its tuning curves
+# The plot is drawn even when a row is missed; the target then still fails
 model: setup pex
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS)
-	$(PYTHON) tools/plot_model.py tuning build/signoff/lerwick_lo.sim.model/spec/model doc/model_tuning.png
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS); status=$$?; \
+	$(PYTHON) tools/plot_model.py tuning build/signoff/lerwick_lo.sim.model/spec/model doc/model_tuning.png && \
+	exit $$status
 
 # the search on the model, 100 mismatch samples a corner
 cal-mc: setup rtl pex
-	$(SIGNOFF) sim $(CONFIG) calmc --corner $(CORNERS) --samples 100
-	$(PYTHON) tools/plot_model.py calmc build/signoff/lerwick_lo.sim.calmc/spec/calmc doc/calmc_margin.png
+	$(SIGNOFF) sim $(CONFIG) calmc --corner $(CORNERS) --samples 100; status=$$?; \
+	$(PYTHON) tools/plot_model.py calmc build/signoff/lerwick_lo.sim.calmc/spec/calmc doc/calmc_margin.png && \
+	exit $$status
 
 clean:
 	rm -rf build

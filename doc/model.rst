@@ -171,9 +171,9 @@ frequencies at vtune 0.1 and 1.0 V. A search that fails prints -100.
 5. Results
 ==========
 
-The results below come from single runs of ``signoff sim`` on the extracted
-core at each corner, with the model bench as committed. The row
-model_match is missed at every corner.
+The results below come from the clean-clone CI run of commit 6474462, one
+run of the model bench at each corner on the extracted core. The row
+model_match is met at ss_hot and missed at the other three corners.
 
 .. list-table::
    :header-rows: 1
@@ -185,26 +185,27 @@ model_match is missed at every corner.
      - ff_cold
      - Limit
    * - model.freq_error_pct
-     - 0.896
-     - 1.274
-     - 3.127
-     - 0.784
+     - 0.598
+     - 0.480
+     - 0.636
+     - 0.699
      - at most 0.5
    * - model.pn_dbc
-     - -112.32
-     - -110.07
-     - -52.72
-     - -114.42
+     - -113.15
+     - -111.21
+     - -113.67
+     - -114.69
      - at most -105
    * - model bench CPU time (s)
-     - 222
-     - 209
-     - 202
-     - 238
+     - 253
+     - 245
+     - 235
+     - 266
      - about 300
 
-The worst code is code 0 at every corner. The signed error of each code,
-(f_model - f_transistor) / f_transistor in %, is given in the table below.
+The worst code is code 7 at every corner. The signed error of each code,
+(f_model - f_transistor) / f_transistor in %, read from the frequencies that
+the bench printed to 0.1 MHz, is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -215,51 +216,58 @@ The worst code is code 0 at every corner. The signed error of each code,
      - ss_cold
      - ff_cold
    * - 0
-     - -0.896
-     - -1.274
-     - -3.127
-     - -0.784
+     - -0.48
+     - -0.46
+     - -0.56
+     - -0.55
    * - 1
-     - -0.765
-     - -0.931
-     - -1.697
-     - -0.736
+     - -0.50
+     - -0.39
+     - -0.55
+     - -0.62
    * - 2
-     - -0.670
-     - -0.726
-     - -1.030
-     - -0.666
+     - -0.50
+     - -0.38
+     - -0.55
+     - -0.59
    * - 3
-     - -0.655
-     - -0.677
-     - -1.005
-     - -0.683
+     - -0.55
+     - -0.45
+     - -0.60
+     - -0.64
    * - 4
-     - -0.565
-     - -0.518
-     - -0.724
-     - -0.632
+     - -0.50
+     - -0.36
+     - -0.53
+     - -0.60
    * - 5
-     - -0.538
-     - -0.498
-     - -0.631
-     - -0.606
+     - -0.49
+     - -0.39
+     - -0.53
+     - -0.59
    * - 6
-     - -0.574
-     - -0.501
-     - -0.648
-     - -0.658
+     - -0.54
+     - -0.42
+     - -0.58
+     - -0.64
    * - 7
-     - -0.625
-     - -0.537
-     - -0.689
-     - -0.714
+     - -0.60
+     - -0.48
+     - -0.64
+     - -0.70
 
-At ss_cold the transistor VCO has not started by the code 0 window (swing
-0.3 mV at code 0, 1.6 mV at code 1 and 98 mV at code 2), so its first three
-codes and its phase-noise figure do not describe an oscillating tank. The
-180 ns start-up is too short there, and code 0 at ss_hot (0.306 V) is also
-short of the amplitude loop's set point.
+With code 0 read 130 ns after en, the tank at ss_cold had not started and
+code 0 at ss_hot was short of its swing (3.1% and 1.3% there). Read 260 ns
+after en, every code is within 0.25% of the others' error, so the residual
+below is a common offset of the model. ``make model`` at commit c77873e,
+with the model bench of commit 6474462, gave the same figures and the plot
+below.
+
+.. figure:: model_tuning.png
+
+   Tuning curve of each code from the model (code 000 on top) with the
+   transistor frequency of each code at vsearch (crosses), written by
+   tools/plot_model.py (make model, commit c77873e).
 
 5.1 Residual
 ------------
@@ -279,6 +287,59 @@ the transistor tank sits at 0.745 V, but that moves the core by only
 
 Note that the cal-mc margins inherit this offset, so they are not yet a
 statement about the transistors.
-``make model`` writes the tuning curves of every corner over the
-transistors' points to doc/model_tuning.png, and ``make cal-mc`` writes the
-margin histogram to doc/calmc_margin.png. Neither plot has been made yet.
+5.2 Calibration Monte Carlo
+---------------------------
+
+``make cal-mc`` ran 100 fixed-seed mismatch samples at each corner at
+commit ab167f6 (the cal-mc bench of commit 6474462). Every one of the 400
+samples landed on a code that covers 4.80 to 5.00 GHz. The table below gives
+the margin of the landed code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Landed
+     - Codes
+     - Least margin
+     - Median
+     - Greatest
+     - Below 20%
+   * - tt
+     - 100 of 100
+     - 2, 3
+     - 15.2%
+     - 22.8%
+     - 24.0%
+     - 22
+   * - ss_hot
+     - 100 of 100
+     - 1, 2
+     - 20.2%
+     - 29.2%
+     - 29.8%
+     - 0
+   * - ss_cold
+     - 100 of 100
+     - 4
+     - 28.1%
+     - 29.0%
+     - 30.6%
+     - 0
+   * - ff_cold
+     - 100 of 100
+     - 4 to 6
+     - 16.1%
+     - 29.4%
+     - 30.0%
+     - 1
+
+The stretch row's 20% is missed by 23 samples. At tt they are the 22
+samples that land on code 2 (15.2 to 15.5%), and at ff_cold sample 18
+(code 4, 16.1%). No sample failed to land. The histogram is
+doc/calmc_margin.png, written by tools/plot_model.py.
+
+.. figure:: calmc_margin.png
+
+   Margin of the landed code over 100 mismatch samples a corner (make
+   cal-mc, commit ab167f6).
