@@ -335,7 +335,9 @@ is given and the row stands in ``signoff/pending``.
        simulations (lo 115.2, about 29 a corner) and took 37 minutes on
        8 cores. The divider and loop of later commits raised it to 206.9;
        the start-up noise now ends 150 ns after en and the lo deck runs at
-       reltol 1e-3 (note 2.18).
+       reltol 1e-3 (note 2.18). The clean-clone CI run of commit 6474462,
+       with the model, cal-mc, search and flow benches added, spent 180.8
+       CPU-minutes and took 26.8 minutes on 8 cores.
      - the ledger in the README
    * - V13
      - A divider that drops edges passed the search with code 000.
