@@ -18,13 +18,14 @@
 * node, 20 kohm with about 2.6 pF, and the amplitude loop, both about
 * 60 ns) and the read window at its end.
 .param dv       = 50m
-.param t_first  = 500n
+.param t_first  = 900n
 .param t_state  = 330n
 .param t_window = 20n
 .param t_ramp   = 10n
 .param c2 = 0 c1 = 0 c0 = 0
 
-* State k ends at t_first + k*t_state
+* State k ends at t_first + k*t_state. The first state waits for the
+* start-up to settle, as the later ones wait for their steps.
 .param e0  = {t_first}
 .param e1  = {t_first+1*t_state}   e2  = {t_first+2*t_state}
 .param e3  = {t_first+3*t_state}   e4  = {t_first+4*t_state}
@@ -127,6 +128,8 @@ cw_vreg vreg_ac 0 30f
 * ==============================================================================
 
 .tran 5p {e14} 0 5p
+.csparam t_load_start = {t_first-t_window}
+.csparam t_load_end   = {t_first}
 
 .control
 set num_threads=1
@@ -153,7 +156,7 @@ foreach code 0 4 7
   run
 
   * the regulator's load is the VCO's mean current in the first window
-  meas tran ivreg avg i(vvreg) from=480n to=500n
+  meas tran ivreg avg i(vvreg) from=$&t_load_start to=$&t_load_end
   let load_ohm = abs(0.8/ivreg)
   echo "load_ohm_$code = $&load_ohm"
   set load = "$&load_ohm"
