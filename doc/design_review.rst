@@ -102,7 +102,7 @@ built yet, the row stands in ``signoff/pending``.
      - Toggle rate of 5.6 GHz budgeted at ss_hot and ss_cold with the full
        load.
      - own row ``toggle.div16_ratio_error_pct`` (toggle bench, 5.6 GHz,
-       every corner), open in ``signoff/pending``
+       every corner), met at every corner in the README's results
    * - R11
      - Node capacitances computed with 2 nH instead of 2.02 nH were 1% high.
      - minor
@@ -132,8 +132,7 @@ plan as written.
        200 MHz up and 240 MHz down at every corner, so either neighbour of
        a code is covered.
      - own rows ``tune_up`` and ``tune_down`` (``lo.tune_up_mhz``,
-       ``lo.tune_down_mhz``). The lo run at ff_cold tunes only 233.7 MHz
-       down, so the row is open in ``signoff/pending``.
+       ``lo.tune_down_mhz``), met at every corner in the README's results
    * - S2
      - A vref step moves vreg too, and the swing of a voltage-biased VCO
        follows vreg on its own, so a poorly damped amplitude loop shows
@@ -262,9 +261,10 @@ is given and the row stands in ``signoff/pending``.
      - Partly fixed. The loop now gets feedforward from the bank bit
        lines and from vtune onto vbias, is frozen until vreg is up, and
        the bank bias resistors are 10 kohm (notes 1.16 to 1.21). The
-       least swing is 0.336 V at tt, 0.310 V at ss_hot and 0.359 V at
-       ff_cold, but 0.289 V at ss_cold, after the upward vtune move.
-       Three attempts are recorded (notes 1.6 to 1.15 and 1.21). Open.
+       least swing, after the upward vtune move, meets 0.30 V at tt and
+       ff_cold and misses it at ss_hot and ss_cold, with the figures in
+       ``signoff/pending``. Three attempts are recorded (notes 1.6 to 1.15
+       and 1.21). Open.
      - own row ``disturb.swing_min_v`` (disturb bench, every corner)
    * - V6
      - The pair starts from a 0.5 V precharge, where the gm/ID rule does
@@ -274,9 +274,9 @@ is given and the row stands in ``signoff/pending``.
        low, and a step from enb takes about 0.2 vdd off at en, so the pair
        starts near its settled bias and the tank starts 40 to 190 ns after
        en (notes 1.17 and 1.22). With RP from an AC run of the whole tank
-       the rule gives 1.60 to 2.07 over the corners at the locked 0.8 V
-       point. Three attempts to reach 2.5 are recorded (notes 1.11 and
-       1.15). Open.
+       the rule misses 2.5 at every corner at the locked 0.8 V point, with
+       the figures in ``signoff/pending``. Three attempts to reach 2.5 are
+       recorded (notes 1.11 and 1.15). Open.
      - ``lut.gm_ratio`` at every corner, ``lo.startup_ns``,
        ``lo.drain_peak_v``
    * - V7
