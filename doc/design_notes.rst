@@ -1180,3 +1180,64 @@ fast Liberty, revision 0.1.4, while the flow's platform copies are revision
 0.1.3, and the slow corner's ref_clk setup slack moved from 10.71 ns to
 10.63 ns between them. The router's DRC report is empty when the layout is
 clean, so its count is checked against the router's last logged count.
+
+8.7 Common-mode second harmonic in the model
+---------------------------------------------
+
+The residual of note 8.4 is the tank's common-mode second harmonic. A
+copy of the model bench's transistor deck with the tank, channel, vtune and
+vreg nodes saved (tt, code 0, read over 290 to 300 ns on a uniform time
+grid) gave a common-mode second harmonic of 41.1 mV at 25.9 degrees to the
+differential fundamental, a tank DC of 0.788 V with vreg at 0.791 V, and a
+channel mean of +1.0 mV. The 0.745 V and +13.8 mV of note 8.4 are not
+seen in this record. A DC sweep of the varactor branch (channel from -0.6
+to 0.6 V, vtune 0 to 1.2 V, tt) found the channel current linear within
+0.1%, so there is no junction rectification to model, and the tank DC
+moves the core by under 1 fF (note 8.4). Neither is in the model.
+
+The model now predicts the second harmonic from block runs. The pair's DC
+drain current of one node over the differential swing (operating points of
+the pair runs) and the varactor branch's own second-harmonic current (from
+its C-V) flow into both nodes, and an AC run of the tank in common mode
+(regulator, inductor, extracted core at rest, buffers, detector) gives
+their impedance at 2 f. At tt, code 0, the model's equations on the
+bench's parameter file give 0.295 mA from the pair
+and 1.551 mA from the varactor into 4.95 - j24.6 ohm, so 39.6 mV at 22.1
+degrees, which the varactor row then sees in its first harmonic (7.7 fF
+less per node). The varactor, not the pair, drives most of it. The table
+below gives model.freq_error_pct (model bench) at commit 292aada and with
+the change on top of it. The tt and ff_cold figures at 292aada were rerun
+and agree with the CI run of commit 6474462, from which the ss_hot and
+ss_cold figures before are taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 0.598
+     - 0.223
+   * - ss_hot
+     - 0.480
+     - 0.150
+   * - ss_cold
+     - 0.636
+     - 0.222
+   * - ff_cold
+     - 0.699
+     - 0.298
+
+The model still reads low, by 0.07% at code 0 to 0.22% at code 7 (tt),
+and the residual grows with the bank code. The vtune pin carried 7.0 mV of
+second harmonic at 160 degrees in the same record, which the branch runs
+do not see because they hold vtune with a source, and the bank switches'
+junctions are taken at rest. Both are candidates for the rest.
+
+The cal-mc bench uses the same parameters, so it now lands higher. At tt
+with 2 mismatch samples it landed on code 4 with 30.05 to 30.12% margin,
+where the same clone without the change landed on code 3 with 22.59 to
+22.61%. Each sample takes 4.9 to 5.0 CPU-s against 2.6 to 2.7, of which
+1.0 s is the common-mode AC run, because each of its eight sweeps solves
+the regulator's operating point again.

@@ -18,14 +18,36 @@ capacitance of one tank node in the differential mode:
         + H[varactor](vtune, A) + H[pair](A)
 
 H[x] is the first-harmonic capacitance of a small-signal C-V curve over one
-cycle of the single-ended swing A, that is the curve weighted by
-2 sin^2(theta) over v = s + A cos(theta). This is the fundamental of the
-charge that a sine drives into a nonlinear capacitor, so a constant C gives
-itself and the odd part of a C-V curve cancels. The pair is taken about
-s = 0. The varactor channel node is held at 0 V on average by its rppd
-resistor, so the coupler takes a DC offset and the branch swings about a
-shifted tank voltage s. The model finds s by bisection, such that the
-channel voltage averages to zero over the cycle.
+cycle of the node voltage
+
+    v = s + A cos(theta) + Re(V2 exp(j 2 theta))
+
+that is the cos(theta) part of the charge divided by A:
+
+    H = (1 / (pi A)) integral of C(v) (-dv/dtheta) sin(theta) dtheta
+
+With V2 = 0 this is the curve weighted by 2 sin^2(theta), so a constant C
+gives itself and the odd part of a C-V curve cancels. The pair is taken
+about s = 0 with V2 = 0. The varactor channel node is held at 0 V on
+average by its rppd resistor, so the coupler takes a DC offset and the
+branch swings about a shifted tank voltage s. The model finds s by
+bisection, such that the channel voltage averages to zero over the cycle.
+
+V2 is the common-mode second harmonic of the tank nodes. The pair's
+even-order drain current and the varactor branch's own second-harmonic
+current flow into both nodes alike, so they see the tank's common-mode
+impedance Zcm (the inductor halves to the regulator output and every node
+capacitance to vss):
+
+    V2 = -Zcm(2 f) (I_pair + I_var)
+    I_pair = (1 / pi) integral of i_d(A cos(theta)) cos(2 theta) dtheta
+    I_var  = j (2 w A / pi) integral of C(s + A cos(theta)) sin^2(theta) cos(theta) dtheta
+
+i_d is the pair's DC drain current of one node at the differential tank
+voltage, and w = 2 pi f. The model first reduces each varactor row with
+V2 = 0, takes f and Zcm(2 f) from that, and then reduces the row again with
+V2. A second pass is not made, because the 0.4% shift of f changes Zcm(2 f)
+by about 1%, which moves f by only about 0.005%.
 
 The divider outputs follow from f. Each quarter LO period (half a VCO
 period) exactly one of the four phases is high, in the order lo_i_p, lo_q_p,
@@ -115,12 +137,27 @@ table below. Every capacitance is per tank node and in F.
    * - varactor_u
      - vtune, then the curve
      - channel voltage at each tank voltage, the integral of 1/H
+   * - pair_i
+     - curve on pair_v, A
+     - DC operating points of the same pair runs, the current into one
+       drain (node p at +v and node n at -v, averaged)
+   * - common_f
+     - grid, Hz
+     - 7.5 to 12.5 GHz in 0.25 GHz steps
+   * - common_r, common_x
+     - code, then R or X in ohm at each common_f point
+     - AC run of the tank in common mode, 1 A into each node: regulator
+       (en high), inductor, extracted core at rest (vbias, vsearch and the
+       code), both buffers with their clock load and the amplitude loop's
+       detector
 
 The varactor branch is cut from the extracted core as the elements that
 touch var_p or var_n, with every other node they reach tied to vss. This
 keeps the 1225 AC points of a corner near 6 CPU-s. Inner nodes are held at
 their DC points through 1 kH, which is open at the 4.9 GHz test frequency.
-No transistor frequency is used to fit any parameter.
+No transistor frequency is used to fit any parameter. The transistor run
+gives only the swing of each code and the mean vbias at which the block
+runs are made.
 
 4. Benches
 ==========

@@ -34,17 +34,21 @@ module lo_vco (
     // ------------------------------------------------------------------------
 
     // Curve 0 is the pair, curves 1 and up are the varactor rows in rising
-    // vtune. Grid 0 is pair_v, grid 1 is varactor_v. channel holds the
-    // varactor channel voltage at each point of varactor_v.
+    // vtune. Grid 0 is pair_v, grid 1 is varactor_v, grid 2 is common_f.
+    // channel holds the varactor channel voltage at each point of varactor_v.
     real    inductance;
     real    inductor_q;
     real    c_fixed;
     real    c_load;
     real    c_bit     [0:2];
     real    swing     [0:CODES-1];
-    real    grid      [0:1][0:MAX_POINTS-1];
-    integer points    [0:1];
+    real    grid      [0:2][0:MAX_POINTS-1];
+    integer points    [0:2];
     real    curve     [0:MAX_ROWS][0:MAX_POINTS-1];
+    real    drain     [0:MAX_POINTS-1];
+    real    common_r  [0:CODES-1][0:MAX_POINTS-1];
+    real    common_x  [0:CODES-1][0:MAX_POINTS-1];
+    bit     common_seen [0:1][0:CODES-1];
     real    channel   [1:MAX_ROWS][0:MAX_POINTS-1];
     real    var_vtune [1:MAX_ROWS];
     real    var_u_vt  [1:MAX_ROWS];
@@ -54,6 +58,7 @@ module lo_vco (
     // first-harmonic capacitance of each curve at each code's swing
     real    harmonic  [0:MAX_ROWS][0:CODES-1];
     bit     known     [0:MAX_ROWS][0:CODES-1];
+    real    drain_second [0:CODES-1];
     real    loss_rate;
     bit     ready = 1'b0;
 
@@ -91,6 +96,37 @@ module lo_vco (
         end
     endfunction
 
+    function automatic real drain_at(input real x);
+        integer k;
+        real t;
+        begin
+            k = interval(0, x);
+            t = (x - grid[0][k]) / (grid[0][k+1] - grid[0][k]);
+            if (t < 0.0) t = 0.0;
+            if (t > 1.0) t = 1.0;
+            drain_at = drain[k] + t * (drain[k+1] - drain[k]);
+        end
+    endfunction
+
+    // common-mode R (part 0) or X (part 1) of one code at frequency f
+    function automatic real common_at(input integer part, input integer index,
+                                      input real f);
+        integer k;
+        real t;
+        real low;
+        real high;
+        begin
+            if (f < grid[2][0] || f > grid[2][points[2]-1])
+                $fatal(1, "lo_vco: %g Hz outside common_f (%g to %g Hz)",
+                       f, grid[2][0], grid[2][points[2]-1]);
+            k = interval(2, f);
+            t = (f - grid[2][k]) / (grid[2][k+1] - grid[2][k]);
+            low  = part ? common_x[index][k]   : common_r[index][k];
+            high = part ? common_x[index][k+1] : common_r[index][k+1];
+            common_at = low + t * (high - low);
+        end
+    endfunction
+
     function automatic real channel_at(input integer row, input real x);
         integer k;
         real t;
@@ -103,11 +139,46 @@ module lo_vco (
         end
     endfunction
 
-    // Small-signal C-V weighted by 2 sin^2 over one cycle of
-    // v = centre + a cos(theta). This is the exact first-harmonic charge of a
-    // nonlinear capacitor driven by a sine, so a constant C returns itself.
+    // Node voltage over one cycle: the swing a cos(theta) about centre and
+    // the common-mode second harmonic Re(V2 exp(j 2 theta)).
+    function automatic real node_voltage(input real theta, input real centre,
+                                         input real amplitude, input real v2_re,
+                                         input real v2_im);
+        node_voltage = centre + amplitude * $cos(theta)
+                       + v2_re * $cos(2.0 * theta) - v2_im * $sin(2.0 * theta);
+    endfunction
+
+    // First-harmonic capacitance, the cos(theta) part of the charge over a:
+    // C(v) weighted by -dv/dtheta sin(theta) / a over one cycle. Without a
+    // second harmonic this is C weighted by 2 sin^2, so a constant C returns
+    // itself and the odd part of a C-V curve cancels.
     function automatic real first_harmonic(input integer index, input integer axis,
-                                           input real centre, input real amplitude);
+                                           input real centre, input real amplitude,
+                                           input real v2_re, input real v2_im);
+        integer k;
+        real theta;
+        real slope;
+        real total;
+        begin
+            total = 0.0;
+            for (k = 0; k < STEPS; k++) begin
+                theta = 2.0 * PI * (k + 0.5) / STEPS;
+                slope = amplitude * $sin(theta)
+                        + 2.0 * v2_re * $sin(2.0 * theta) + 2.0 * v2_im * $cos(2.0 * theta);
+                total += curve_at(index, axis,
+                                  node_voltage(theta, centre, amplitude, v2_re, v2_im))
+                         * slope * $sin(theta) / amplitude;
+            end
+            first_harmonic = 2.0 * total / STEPS;
+        end
+    endfunction
+
+    // Second-harmonic current drawn by a nonlinear capacitor under
+    // a cos(w t), j (2 w a / pi) times the integral of C sin^2 cos. Only the
+    // imaginary part is returned, the real part is zero.
+    function automatic real second_current(input integer index, input integer axis,
+                                           input real centre, input real amplitude,
+                                           input real omega);
         integer k;
         real theta;
         real total;
@@ -116,16 +187,33 @@ module lo_vco (
             for (k = 0; k < STEPS; k++) begin
                 theta = 2.0 * PI * (k + 0.5) / STEPS;
                 total += curve_at(index, axis, centre + amplitude * $cos(theta))
-                         * $sin(theta) ** 2;
+                         * $sin(theta) ** 2 * $cos(theta);
             end
-            first_harmonic = 2.0 * total / STEPS;
+            second_current = 2.0 * omega * amplitude * 2.0 * total / STEPS;
+        end
+    endfunction
+
+    // cos(2 theta) part of the pair's DC drain current of one node, swept
+    // over the differential swing
+    function automatic real drain_harmonic(input real amplitude);
+        integer k;
+        real theta;
+        real total;
+        begin
+            total = 0.0;
+            for (k = 0; k < STEPS; k++) begin
+                theta = 2.0 * PI * (k + 0.5) / STEPS;
+                total += drain_at(amplitude * $cos(theta)) * $cos(2.0 * theta);
+            end
+            drain_harmonic = 2.0 * total / STEPS;
         end
     endfunction
 
     // The channel resistor holds the channel's mean at 0 V, so the coupler
     // takes a DC offset and the branch swings about a shifted tank voltage.
     // Bisection on that shift, since the mean channel voltage rises with it.
-    function automatic real balance(input integer row, input real amplitude);
+    function automatic real balance(input integer row, input real amplitude,
+                                    input real v2_re, input real v2_im);
         integer k;
         integer pass;
         real low;
@@ -139,8 +227,8 @@ module lo_vco (
                 middle = 0.5 * (low + high);
                 mean = 0.0;
                 for (k = 0; k < STEPS; k++)
-                    mean += channel_at(row, middle
-                                       + amplitude * $cos(2.0 * PI * (k + 0.5) / STEPS));
+                    mean += channel_at(row, node_voltage(2.0 * PI * (k + 0.5) / STEPS,
+                                                         middle, amplitude, v2_re, v2_im));
                 if (mean > 0.0) high = middle;
                 else            low  = middle;
             end
@@ -152,7 +240,7 @@ module lo_vco (
     // Parameter file
     // ------------------------------------------------------------------------
 
-    localparam integer NAMES = 11;
+    localparam integer NAMES = 15;
 
     string  path;
     string  name;
@@ -173,6 +261,10 @@ module lo_vco (
             8: name_of = "varactor_v";
             9: name_of = "varactor_c";
             10: name_of = "varactor_u";
+            11: name_of = "pair_i";
+            12: name_of = "common_f";
+            13: name_of = "common_r";
+            14: name_of = "common_x";
             default: name_of = "";
         endcase
     endfunction
@@ -222,18 +314,52 @@ module lo_vco (
             $fatal(1, "lo_vco: %s has %0d values, needs %0d", name, got, want);
     endtask
 
-    task automatic read_curve(input integer index, input integer axis,
-                              input integer first);
-        integer k;
+    task automatic check_points(input integer axis, input integer first);
         begin
             if (count - first < 2)
                 $fatal(1, "lo_vco: %s has %0d values", name, count - first);
             if (points[axis] != 0) expect_count(count - first, points[axis]);
             points[axis] = count - first;
+        end
+    endtask
+
+    task automatic read_curve(input integer index, input integer axis,
+                              input integer first);
+        integer k;
+        begin
+            check_points(axis, first);
             for (k = 0; k < points[axis]; k++) begin
                 if (index < 0)               grid[axis][k] = values[first + k];
                 else if (index > MAX_ROWS)   channel[index - MAX_ROWS][k] = values[first + k];
                 else                         curve[index][k] = values[first + k];
+            end
+        end
+    endtask
+
+    task automatic read_drain;
+        integer k;
+        begin
+            check_points(0, 0);
+            for (k = 0; k < points[0]; k++) drain[k] = values[k];
+        end
+    endtask
+
+    // one common-mode row: the code, then R or X at each common_f point
+    task automatic read_common(input integer part);
+        integer k;
+        integer index;
+        begin
+            index = $rtoi(values[0]);
+            if (count < 1 || values[0] != index || index < 0 || index >= CODES)
+                $fatal(1, "lo_vco: %s row needs a code from 0 to %0d first",
+                       name, CODES - 1);
+            if (common_seen[part][index])
+                $fatal(1, "lo_vco: %s row of code %0d given twice", name, index);
+            common_seen[part][index] = 1'b1;
+            check_points(2, 1);
+            for (k = 0; k < points[2]; k++) begin
+                if (part) common_x[index][k] = values[1 + k];
+                else      common_r[index][k] = values[1 + k];
             end
         end
     endtask
@@ -253,6 +379,11 @@ module lo_vco (
 
             points[0] = 0;
             points[1] = 0;
+            points[2] = 0;
+            for (k = 0; k < CODES; k++) begin
+                common_seen[0][k] = 1'b0;
+                common_seen[1][k] = 1'b0;
+            end
             var_rows  = 0;
             u_rows    = 0;
             for (k = 0; k < NAMES; k++) seen[k] = 1'b0;
@@ -269,7 +400,7 @@ module lo_vco (
                     if (name == name_of(k)) known = k;
                 if (known < 0)
                     $fatal(1, "lo_vco: unknown parameter %s in %s", name, path);
-                if (seen[known] && known < 9)
+                if (seen[known] && known != 9 && known != 10 && known != 13 && known != 14)
                     $fatal(1, "lo_vco: %s given twice in %s", name, path);
                 seen[known] = 1'b1;
 
@@ -303,6 +434,10 @@ module lo_vco (
                         var_u_vt[u_rows] = values[0];
                         read_curve(MAX_ROWS + u_rows, 1, 1);
                     end
+                    11: read_drain;
+                    12: read_curve(-1, 2, 0);
+                    13: read_common(0);
+                    14: read_common(1);
                 endcase
             end
             $fclose(file);
@@ -336,6 +471,14 @@ module lo_vco (
 
             check_rising(0, "pair_v");
             check_rising(1, "varactor_v");
+            for (k = 1; k < points[2]; k++)
+                if (grid[2][k] <= grid[2][k-1])
+                    $fatal(1, "lo_vco: common_f does not rise");
+            if (grid[2][0] <= 0.0)
+                $fatal(1, "lo_vco: common_f must be positive");
+            for (k = 0; k < CODES; k++)
+                if (!common_seen[0][k] || !common_seen[1][k])
+                    $fatal(1, "lo_vco: common_r or common_x row of code %0d missing", k);
             if (var_rows < 2)
                 $fatal(1, "lo_vco: needs at least two varactor_c rows");
             for (k = 2; k <= var_rows; k++)
@@ -367,31 +510,68 @@ module lo_vco (
         integer k;
         begin
             loss_rate = 2.0 * PI * F_QUALITY / inductor_q;
-            for (k = 0; k < CODES; k++)
-                harmonic[0][k] = first_harmonic(0, 0, 0.0, swing[k]);
+            for (k = 0; k < CODES; k++) begin
+                harmonic[0][k] = first_harmonic(0, 0, 0.0, swing[k], 0.0, 0.0);
+                drain_second[k] = drain_harmonic(swing[k]);
+            end
             for (row = 1; row <= var_rows; row++)
                 for (k = 0; k < CODES; k++)
                     known[row][k] = 1'b0;
         end
     endtask
 
-    // Varactor rows are reduced when first needed, and once for each swing
-    // value, because the channel balance is slow in an event simulator.
+    function automatic real fixed_part(input logic [2:0] bits);
+        fixed_part = c_fixed + c_load
+                     + (bits[0] ? c_bit[0] : 0.0)
+                     + (bits[1] ? c_bit[1] : 0.0)
+                     + (bits[2] ? c_bit[2] : 0.0);
+    endfunction
+
+    // Series R-L across C/2 resonates at w^2 = 2/(L C) - (R/L)^2. The
+    // series R is taken from Q at F_QUALITY, so Q itself scales with f.
+    function automatic real resonance(input real capacitance);
+        resonance = $sqrt(2.0 / (inductance * capacitance) - loss_rate ** 2)
+                    / (2.0 * PI);
+    endfunction
+
+    // One varactor row at one code. The pair's even-order drain current and
+    // the varactor's own second-harmonic current flow into both nodes alike,
+    // so V2 = -Zcm(2 f) (I_pair + I_varactor) sits on each node. f is the
+    // frequency without V2, since Zcm moves little over the shift it makes.
+    // Rows are reduced when first needed, because the channel balance is
+    // slow in an event simulator.
     function automatic real row_harmonic(input integer row, input integer index);
-        integer k;
+        logic [2:0] bits;
+        real amplitude;
+        real centre;
+        real plain;
+        real omega;
+        real current_re;
+        real current_im;
+        real z_re;
+        real z_im;
+        real v2_re;
+        real v2_im;
         begin
             if (!known[row][index]) begin
-                for (k = 0; k < CODES; k++)
-                    if (known[row][k] && swing[k] == swing[index]) begin
-                        harmonic[row][index] = harmonic[row][k];
-                        known[row][index] = 1'b1;
-                    end
-                if (!known[row][index]) begin
-                    harmonic[row][index] = first_harmonic(row, 1,
-                                                          balance(row, swing[index]),
-                                                          swing[index]);
-                    known[row][index] = 1'b1;
-                end
+                bits      = index;
+                amplitude = swing[index];
+                centre    = balance(row, amplitude, 0.0, 0.0);
+                plain     = first_harmonic(row, 1, centre, amplitude, 0.0, 0.0);
+                omega     = 2.0 * PI * resonance(fixed_part(bits) + plain
+                                                 + harmonic[0][index]);
+
+                current_re = drain_second[index];
+                current_im = second_current(row, 1, centre, amplitude, omega);
+                z_re       = common_at(0, index, omega / PI);
+                z_im       = common_at(1, index, omega / PI);
+                v2_re      = -(z_re * current_re - z_im * current_im);
+                v2_im      = -(z_re * current_im + z_im * current_re);
+
+                centre = balance(row, amplitude, v2_re, v2_im);
+                harmonic[row][index] = first_harmonic(row, 1, centre, amplitude,
+                                                      v2_re, v2_im);
+                known[row][index] = 1'b1;
             end
             row_harmonic = harmonic[row][index];
         end
@@ -417,20 +597,13 @@ module lo_vco (
         integer index;
         begin
             index = bits;
-            node_capacitance = c_fixed + c_load
-                               + (bits[0] ? c_bit[0] : 0.0)
-                               + (bits[1] ? c_bit[1] : 0.0)
-                               + (bits[2] ? c_bit[2] : 0.0)
-                               + varactor_at(index, v)
+            node_capacitance = fixed_part(bits) + varactor_at(index, v)
                                + harmonic[0][index];
         end
     endfunction
 
-    // Series R-L across C/2 resonates at w^2 = 2/(L C) - (R/L)^2. The
-    // series R is taken from Q at F_QUALITY, so Q itself scales with f.
     function automatic real frequency(input logic [2:0] bits, input real v);
-        frequency = $sqrt(2.0 / (inductance * node_capacitance(bits, v))
-                          - loss_rate ** 2) / (2.0 * PI);
+        frequency = resonance(node_capacitance(bits, v));
     endfunction
 
     initial begin

@@ -10,7 +10,7 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 
-from vcomodel import params, tank, wave  # noqa: E402
+from vcomodel import blocks, params, tank, wave  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 GRID = [round(-0.6 + 0.05 * k, 3) for k in range(25)]
@@ -64,6 +64,33 @@ class Branch(unittest.TestCase):
             tank.branch_curve([-0.1, 0.0, 0.1], [0.8, 1.2, 0.8], 2e-12)
         with self.assertRaises(tank.ModelError):
             tank.branch_curve([0.1, 0.2, 0.3], [0.8, 0.8, 0.8], 2e-12)
+
+
+class DrainCurrent(unittest.TestCase):
+
+    GRID = [-0.1, 0.0, 0.1]
+
+    def test_sides_are_averaged(self):
+        # node n at -v reads node p's current at +v
+        rows = [[-0.1, 3e-3, 1e-3], [0.0, 2e-3, 2e-3], [0.1, 1e-3, 3e-3]]
+        current = blocks.drain_current(self.GRID, rows)
+        self.assertEqual(current, [3e-3, 2e-3, 1e-3])
+        rows[0][1] = 5e-3
+        self.assertAlmostEqual(blocks.drain_current(self.GRID, rows)[0], 4e-3, places=12)
+
+    def test_rows_off_the_grid_fail(self):
+        with self.assertRaises(tank.ModelError):
+            blocks.drain_current(self.GRID, [[-0.1, 1e-3, 1e-3], [0.1, 1e-3, 1e-3]])
+
+    def test_current_out_of_the_node_fails(self):
+        rows = [[-0.1, 3e-3, 1e-3], [0.0, -2e-3, 2e-3], [0.1, 1e-3, 3e-3]]
+        with self.assertRaises(tank.ModelError):
+            blocks.drain_current(self.GRID, rows)
+
+    def test_not_finite_fails(self):
+        rows = [[-0.1, 3e-3, 1e-3], [0.0, float("nan"), 2e-3], [0.1, 1e-3, 3e-3]]
+        with self.assertRaises(tank.ModelError):
+            blocks.drain_current(self.GRID, rows)
 
 
 # ------------------------------------------------------------------------------
@@ -171,6 +198,9 @@ def sample_values():
         "varactor_v": grid,
         "varactor_c": [(0.0, [3e-13] * 3), (1.2, [3e-13] * 3)],
         "varactor_u": [(0.0, [-0.45, 0.0, 0.45]), (1.2, [-0.45, 0.0, 0.45])],
+        "pair_i": [2e-3, 1e-3, 0.0], "common_f": [8e9, 12e9],
+        "common_r": [(code, [5.0, 4.0]) for code in range(8)],
+        "common_x": [(code, [-30.0, -20.0]) for code in range(8)],
     }
 
 
@@ -184,6 +214,17 @@ class ParameterFile(unittest.TestCase):
         self.assertAlmostEqual(values["c_fixed"], 500e-15, places=20)
         self.assertEqual(values["c_bit"][2], 120e-15)
         self.assertEqual(len(values["varactor_u"]), 2)
+        self.assertEqual(values["common_x"][7], (7.0, [-30.0, -20.0]))
+
+    def test_missing_common_row_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "p.params")
+            params.write(path, sample_values(), "test")
+            text = open(path).read().replace("common_r     3 ", "common_r     9 ")
+            with open(path, "w") as handle:
+                handle.write(text)
+            with self.assertRaises(tank.ModelError):
+                params.read(path)
 
     def test_missing_name_fails(self):
         values = sample_values()

@@ -74,6 +74,44 @@ class ModelInIcarus(unittest.TestCase):
         self.assertAlmostEqual(self.search_lines(output)[0] / closed_form(830e-15), 1,
                                places=5)
 
+    def linear_common_mode(self, pair_i, resistance, reactance):
+        # varactor 200 + 200 v fF at every vtune, common-mode Z flat in f
+        text = self.constant_text().replace(
+            "varactor_c   0 3e-13 3e-13 3e-13", "varactor_c   0 2e-13 3e-13 4e-13").replace(
+            "varactor_c   1.2 3e-13 3e-13 3e-13", "varactor_c   1.2 2e-13 3e-13 4e-13").replace(
+            "pair_i       0 0 0", "pair_i       " + pair_i)
+        for code in range(8):
+            text = text.replace("common_r     %d 0 0" % code,
+                                "common_r     %d %g %g" % (code, resistance, resistance))
+            text = text.replace("common_x     %d 0 0" % code,
+                                "common_x     %d %g %g" % (code, reactance, reactance))
+        status, output = self.sweep(self.write("common.params", text))
+        self.assertEqual(status, 0, output)
+        return self.search_lines(output)[0]
+
+    def test_varactor_second_harmonic(self):
+        # I2 = j w C1 a^2 / 2 into X gives V2 = X w C1 a^2 / 2, and the first
+        # harmonic moves by C1 V2 / 2
+        omega = 2 * math.pi * closed_form(830e-15)
+        v2 = -100 * omega * 200e-15 * 0.4 ** 2 / 2
+        found = self.linear_common_mode("0 0 0", 0, -100)
+        self.assertAlmostEqual(found / closed_form(830e-15 + 200e-15 * v2 / 2), 1,
+                               places=5)
+
+    def test_pair_second_harmonic(self):
+        # 4 mA/V |v| has 4 mA/V a 4 / (3 pi) at 2 f, V2 = -R I2
+        v2 = -100 * 4e-3 * 0.4 * 4 / (3 * math.pi)
+        found = self.linear_common_mode("2e-3 0 2e-3", 100, 0)
+        self.assertAlmostEqual(found / closed_form(830e-15 + 200e-15 * v2 / 2), 1,
+                               places=5)
+
+    def test_common_row_missing_fails(self):
+        text = "\n".join(line for line in self.constant_text().splitlines()
+                         if not line.startswith("common_x     5"))
+        status, output = self.sweep(self.write("common.params", text))
+        self.assertNotEqual(status, 0)
+        self.assertIn("code 5 missing", output)
+
     def test_varactor_interpolates_in_vtune(self):
         # 0.4 V is a third of the way from 300 fF at 0 V to 600 fF at 1.2 V
         text = self.constant_text().replace(

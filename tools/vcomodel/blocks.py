@@ -240,15 +240,38 @@ def pair(header, netlist, folder, vdd, vbias, vtune, gate_ratio,
              "  alter vtp dc = $&tp\n  alter vtn dc = $&tn\n"
              "  alter vgp dc = $&gp\n  alter vgn dc = $&gn\n"
              % {"vc": V_COMMON, "vb": vbias, "k": gate_ratio})
+    # the DC currents are kept as text, since the AC plot hides the op plot
+    body += ("  op\n  let dp = -i(vtp)\n  let dn = -i(vtn)\n"
+             "  set drains = \"$&dp $&dn\"\n")
     body += "  " + MEASURE.replace("\n", "\n  ") % {"f": F_AC}
-    body += "echo \"pair $v $&cp $&cn\"\nend\n"
+    body += "echo \"pair $v $&cp $&cn $drains\"\nend\n"
     rows = spice.run(_core_deck(header, netlist, vdd, vbias, vtune,
                                 CHANNEL_HELD, body), folder, "pair", "pair")
-    if len(rows) != len(tank_points):
+    if len(rows) != len(tank_points) or any(len(r) != 5 for r in rows):
         raise ModelError("pair sweep incomplete (%d rows)" % len(rows))
     centre = list(tank_points).index(0.0)
     values = [(r[1] + r[2]) / 2 for r in rows]
-    return [c - values[centre] for c in values]
+    current = drain_current(tank_points, [[r[0], r[3], r[4]] for r in rows])
+    return [c - values[centre] for c in values], current
+
+
+def drain_current(tank_points, drains):
+    """DC current into one tank node at each differential tank voltage v.
+
+    Node p sits at +v and node n at -v, so n's row read backwards is a
+    second reading of p, and the two are averaged.
+    """
+    if [round(r[0], 6) for r in drains] != [round(v, 6) for v in tank_points]:
+        raise ModelError("pair DC rows do not follow the tank grid")
+    p_side = [r[1] for r in drains]
+    n_side = [r[2] for r in drains][::-1]
+    if not all(math.isfinite(a + b) for a, b in zip(p_side, n_side)):
+        raise ModelError("pair DC current is not finite")
+    if any(a < -1e-6 for a in p_side + n_side):
+        raise ModelError("pair DC current flows out of a tank node")
+    return [(a + b) / 2 for a, b in zip(p_side, n_side)]
+
+
 # ------------------------------------------------------------------------------
 # Loads and whole-tank loss
 # ------------------------------------------------------------------------------
@@ -332,6 +355,65 @@ def tank_loss(header, netlist, root, folder, vdd, vtune, points):
 
 
 # ------------------------------------------------------------------------------
+# Common-mode impedance
+# ------------------------------------------------------------------------------
+
+COMMON_F = [round(7.5e9 + 0.25e9 * k) for k in range(21)]
+
+# The pair's even-order current and the varactors' second-harmonic charge
+# flow into both tank nodes alike, so they see the tank in common mode: the
+# inductor halves in parallel to the regulator output and every node
+# capacitance to vss. The regulator's own output impedance replaces the
+# held vreg of LOADS.
+COMMON = """
+xreg  vdd 0 vdd vref vreg regulator
+xind  tank_p tank_n vreg tank_inductor
+xcore tank_p tank_n vbias vtune c2 c1 c0 cb2 cb1 cb0 0 vco_core
+cw_vreg vreg 0 30f
+icp   0 tank_p dc 0 ac 1
+icn   0 tank_n dc 0 ac 1
+"""
+
+
+def common_mode(header, netlist, root, folder, vdd, vbias, vtune,
+                frequencies=COMMON_F):
+    """Common-mode impedance of one tank node, R and X at each frequency and code."""
+    deck = header + netlist
+    deck += _includes(root, ("regulator", "tank_inductor", "vco_buffer", "amp_loop"))
+    loads = LOADS % {"vdd": vdd, "vc": V_COMMON, "vbias": vbias, "vtune": vtune}
+    held = "vreg  vreg  0 %g\n" % V_COMMON
+    if held not in loads:
+        raise ModelError("held vreg line not found in the load deck")
+    deck += loads.replace(held, "")
+    deck += STAND_IN + COMMON + _codes(0, vdd) + ".control\n"
+    # one sweep a code, so the regulator's operating point is solved once
+    for code in range(8):
+        deck += _alter_codes(code, vdd)
+        deck += ("ac lin %d %g %g\n"
+                 "let zf = real(frequency)\nlet zr = real(v(tank_p))\n"
+                 "let zi = imag(v(tank_p))\n"
+                 "echo common %d $&zf\necho common %d $&zr\n"
+                 "echo common %d $&zi\n"
+                 % (len(frequencies), frequencies[0], frequencies[-1],
+                    code, code, code))
+    deck += ".endc\n.end\n"
+    rows = spice.run(deck, folder, "common", "common")
+    if len(rows) != 3 * 8 or any(len(r) != len(frequencies) + 1 for r in rows):
+        raise ModelError("common-mode sweep incomplete (%d rows)" % len(rows))
+    resistance, reactance = [], []
+    for code in range(8):
+        swept, real, imaginary = rows[3 * code:3 * code + 3]
+        if any(int(r[0]) != code for r in (swept, real, imaginary)) or any(
+                abs(a - b) > 1e3 for a, b in zip(swept[1:], frequencies)):
+            raise ModelError("common-mode rows out of order")
+        if any(not r > 0 for r in real[1:]):
+            raise ModelError("common-mode resistance not positive at code %d" % code)
+        resistance.append((code, real[1:]))
+        reactance.append((code, imaginary[1:]))
+    return resistance, reactance
+
+
+# ------------------------------------------------------------------------------
 # Parameter set
 # ------------------------------------------------------------------------------
 
@@ -361,8 +443,10 @@ def parameters(header, netlist, root, folder, vdd, vbias, vsearch, swing,
     inductance, quality = inductor(root)
     coupler, branch, channel = varactor(header, netlist, folder, *grids)
     core = rest(header, netlist, folder, vdd, vbias, vsearch)
-    pair_curve = pair(header, netlist, folder, vdd, vbias, vsearch,
-                      core["gate_ratio"], grids[2])
+    pair_curve, pair_current = pair(header, netlist, folder, vdd, vbias, vsearch,
+                                    core["gate_ratio"], grids[2])
+    common_r, common_x = common_mode(header, netlist, root, folder, vdd, vbias,
+                                     vsearch)
     load_c = load(header, root, folder, vdd, vbias, vsearch)
 
     # the core at rest holds the branch at rest, which the model adds itself
@@ -378,9 +462,13 @@ def parameters(header, netlist, root, folder, vdd, vbias, vsearch, swing,
         "swing": list(swing),
         "pair_v": list(grids[2]),
         "pair_c": pair_curve,
+        "pair_i": pair_current,
         "varactor_v": list(grids[2]),
         "varactor_c": branch,
         "varactor_u": channel,
+        "common_f": list(COMMON_F),
+        "common_r": common_r,
+        "common_x": common_x,
     }
     figures = {"coupler": coupler, "gate_ratio": core["gate_ratio"],
                "branch_rest": branch_rest}

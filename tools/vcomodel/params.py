@@ -8,7 +8,8 @@ from .tank import ModelError
 
 SCALARS = ("inductance", "inductor_q", "c_fixed", "c_load")
 COUNTS = {"c_bit": 3, "swing": 8}
-CURVES = ("pair_v", "pair_c", "varactor_v")
+CURVES = ("pair_v", "pair_c", "pair_i", "varactor_v", "common_f")
+ROWS = ("varactor_c", "varactor_u", "common_r", "common_x")
 
 
 def _row(name, values, comment=None):
@@ -20,7 +21,7 @@ def _row(name, values, comment=None):
 
 def write(path, values, title):
     """Write a parameter file. values holds every name the model reads."""
-    for name in SCALARS + tuple(COUNTS) + CURVES + ("varactor_c", "varactor_u"):
+    for name in SCALARS + tuple(COUNTS) + CURVES + ROWS:
         if name not in values:
             raise ModelError("parameter %s missing" % name)
     lines = ["# %s\n" % title]
@@ -32,11 +33,16 @@ def write(path, values, title):
     lines.append(_row("swing", values["swing"], "V peak per code"))
     lines.append(_row("pair_v", values["pair_v"]))
     lines.append(_row("pair_c", values["pair_c"]))
+    lines.append(_row("pair_i", values["pair_i"], "A into one drain"))
     lines.append(_row("varactor_v", values["varactor_v"]))
     for vtune, row in values["varactor_c"]:
         lines.append(_row("varactor_c", [vtune] + list(row)))
     for vtune, row in values["varactor_u"]:
         lines.append(_row("varactor_u", [vtune] + list(row)))
+    lines.append(_row("common_f", values["common_f"], "Hz"))
+    for name in ("common_r", "common_x"):
+        for code, row in values[name]:
+            lines.append(_row(name, [code] + list(row)))
     with open(path, "w") as handle:
         handle.writelines(lines)
 
@@ -47,7 +53,7 @@ def read(path):
         text = open(path).read()
     except OSError as error:
         raise ModelError("cannot read %s: %s" % (path, error)) from error
-    values = {"varactor_c": [], "varactor_u": []}
+    values = {name: [] for name in ROWS}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split("#")[0].split()
         if not words:
@@ -60,7 +66,7 @@ def read(path):
                              % (path, number, name))
         if not all(math.isfinite(v) for v in numbers):
             raise ModelError("%s:%d: %s is not finite" % (path, number, name))
-        if name in ("varactor_c", "varactor_u"):
+        if name in ROWS:
             if len(numbers) < 3:
                 raise ModelError("%s:%d: %s row too short" % (path, number, name))
             values[name].append((numbers[0], numbers[1:]))
@@ -87,7 +93,13 @@ def read(path):
         raise ModelError("%s: needs two varactor_c rows" % path)
     if [vt for vt, _ in values["varactor_u"]] != [vt for vt, _ in values["varactor_c"]]:
         raise ModelError("%s: varactor_u rows differ from varactor_c rows" % path)
-    if len(values["pair_v"]) != len(values["pair_c"]) or any(
+    for name in ("common_r", "common_x"):
+        if [code for code, _ in values[name]] != list(range(8)):
+            raise ModelError("%s: %s needs one row per code, 0 to 7" % (path, name))
+        if any(len(row) != len(values["common_f"]) for _, row in values[name]):
+            raise ModelError("%s: a %s row and common_f differ in length" % (path, name))
+    if len(values["pair_v"]) != len(values["pair_c"]) or len(values["pair_i"]) != len(
+            values["pair_v"]) or any(
             len(row) != len(values["varactor_v"])
             for _, row in values["varactor_c"] + values["varactor_u"]):
         raise ModelError("%s: a curve and its grid differ in length" % path)
