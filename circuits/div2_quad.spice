@@ -139,7 +139,7 @@ xpb     out    b      stack  vdd    sg13_lv_pmos w=25u  l=0.13u ng=4
 xna     out    a      vss    vss    sg13_lv_nmos w=8.5u l=0.13u ng=2
 xnb     out    b      vss    vss    sg13_lv_nmos w=8.5u l=0.13u ng=2
 
-* xpa, xpb  25 um each, 90% of vdd within the pulse at ss_hot
+* xpa, xpb  25 um each, the most that keeps the duty near 25% at ss_hot
 * xna, xnb  8.5 um, sized against the stack so the duty stays 24 to 26.5% over
 *           the corners
 

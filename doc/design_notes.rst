@@ -965,6 +965,48 @@ reads lo_valid_ns = 749.0, the first cycle after which every phase passes
 90% of vdd up to the end of the hold at vsearch. Not fixed yet. A stage that forms the
 pulse on a light node and a driver for the 50 fF is the next candidate.
 
+4.22 NAND pulse on a light node with an inverter driver
+-------------------------------------------------------
+
+Each 25% phase was formed as a NAND of the true phases, q(k) and
+q(k+270), followed by an inverter into the 50 fF load (nominal quad bench
+on commit 292aada with the gate replaced). With a 6/5 um NAND and a
+20/8 um driver it gave 31.4 to 32.1% duty at tt and 30.9 to 31.2% at
+ff_cold, against 22.4 to 24.6% at ss_hot and 23.0 to 25.4% at ss_cold. The
+lowest peak was 72.7% of vdd at ss_hot, and the chain took 6.42 mW at tt. A
+larger NAND and driver (8/6 um and 22/12 um, scratch copy of the deck)
+reached 83.4% at ss_hot with 25.0 to 26.8% duty, but tt stayed at 31.4 to
+32.0%. A weak NAND PMOS gave full swing (99.7%) and 38 to 41% duty. The
+NAND uses the high parts of the 50% phases, so its duty follows theirs
+(note 4.24). Not kept.
+
+4.23 NOR pulse on a light node with two inverters
+-------------------------------------------------
+
+A small NOR of the opposite phases was followed by a taper of two
+inverters (12/3 um NOR, 10/6 um and 22/10 um inverters, scratch copies of
+the quad deck, nominal). It gave 29.0 to 29.5% duty at tt and 27.0 to 28.0%
+at ss_hot, but only 67.4% of vdd at ss_hot. At ss_hot the phase duty
+drifts during the first 5 ns of the run, and the NOR pulse grows from 98 to
+112 ps as it does. Each stage takes 40 to 60 ps there, so the taper widens
+that to 60 to 120 ps at the output. A 4 um NOR NMOS gave 25.5 to 25.9% at
+tt but 18.5 to 20.3% and a 50.3% peak at ss_hot, and a 6 um NMOS stopped
+lo_i_n at ss_hot. The chain took 7.5 to 7.7 mW at tt. Not kept.
+
+4.24 Duty of the 50% phases
+---------------------------
+
+At vdd/2 the 50% phases are high for 49.3% of the cycle at tt, 45.3% at
+ss_hot, 45.6% at ss_cold and 51.5% at ff_cold (quad bench nominal, commit
+292aada, 3 to 8 ns), and at ss_hot they drift by a further 11 ps over the
+first 5 ns of the window. A gate that passes these edges sharply, as full
+swing into 50 fF needs, passes this error into the 25% duty, about 3%
+between the corners. The single NOR hides it only through its slow,
+partial swing, which is why its peak stays near 80% of vdd at ss_hot
+(note 4.21). Full swing with 25 +/- 1% duty therefore needs 50% phases
+within about 1% of half duty, or a gate whose two edges both come from
+rising edges of the 50% phases. Not fixed yet.
+
 5. Drawn core
 =============
 
