@@ -1007,6 +1007,79 @@ partial swing, which is why its peak stays near 80% of vdd at ss_hot
 within about 1% of half duty, or a gate whose two edges both come from
 rising edges of the 50% phases. Not fixed yet.
 
+4.25 Converter delay by device
+------------------------------
+
+At ss_hot a latch edge takes 167 ps to reach q0 through the converter (quad
+bench nominal, commit 292aada), with every stage edge near 60 ps from 20 to
+80%. Nominal ss_hot runs outside signoff, with one device of one converter
+moved by one sigma of the kit's own mismatch parameters (threshold, or
+length by 2 nm), moved the lo_i_n rising edge by the amounts below. Every
+other device and the keepers moved it by less than 0.12 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Parameter
+     - Edge shift, ps
+   * - xmp2
+     - length
+     - 1.47
+   * - xmn1
+     - threshold
+     - 0.90
+   * - xmn3
+     - threshold
+     - 0.70
+   * - xmp2
+     - threshold
+     - 0.55
+   * - xmn2
+     - threshold
+     - 0.53
+   * - xmp1
+     - length
+     - 0.37
+
+Summed in quadrature, one converter spreads an edge by 2.05 ps, and 20
+samples with mismatch in the converters, keepers and bias alone gave 6.8
+degrees at mean plus three sigma (ss_hot, outside signoff). The keepers are
+too weak to average complementary edges. With the mean near twice the
+sigma, 3 degrees at mean plus three sigma needs a total sigma near 0.6
+degrees, while the NORs alone give 0.86 (note 4.19), so the converter alone
+cannot meet the row.
+
+4.26 Second-stage PMOS as separate instances
+--------------------------------------------
+
+xmp2 is held near threshold by its replica, so each instance's length draw
+moves its delay. Eight 1 um instances in place of one 8 um device cut that
+term from 1.47 to 0.49 ps. With 20 samples at ss_hot the quad bench gave
+8.15 degrees and 22.5 to 29.9% duty, against 8.80 degrees and 21.8 to
+30.6% on commit 292aada, at 0.04 mW more at tt, and the toggle bench
+divided at every corner. The single-finger instances add drain junction to
+the second stage's output, and the lowest phase peak at ss_cold fell from
+89.1 to 88.2% of vdd (quad bench nominal). Four 2 um instances gave 0.71 ps
+and 88.5%. Splitting xmp1 and xmp3 into single fingers as well gave 6.9
+degrees with converter mismatch alone but lowered the ss_hot peak to 75.4%.
+None was kept, because the gain is a tenth of what the row needs and the
+swing at ss_cold is what the whole circuit's start-up row reads there.
+
+4.27 Keeper and second-stage variants
+-------------------------------------
+
+These were judged from nominal ss_hot quad runs and the sensitivity sweep
+of note 4.25, outside signoff. Keepers of 2/4 um lowered the xmn1 term only
+from 0.90 to 0.74 ps, raised the xmn3 term, and moved the duty to 23.6 to
+24.3% and the peak to 72.9%. Keepers of 1/2 um lowered it by less than 10%.
+xmn2 at 4/0.18 um with xmn3 as two 5.5/0.18 um instances dropped the peak to
+69.4%. xmn3 at 12 um raised the peak to 93.0% but moved the duty to 33.4 to
+34.1%, because q then falls early against its rise. A differential first
+stage would cut the xmn1 term by only about 1/sqrt(2) at the same input
+capacitance, and its tail and loads need power and headroom of their own.
+It was not built. Not kept.
+
 5. Drawn core
 =============
 
