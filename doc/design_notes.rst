@@ -1188,8 +1188,8 @@ core extracted) gave the figures below, failures included.
      - 70.7 deg
    * - amp
      - envelope overshoot after a 5% vref step
-     - 23.3% (fails 20%), drain 1.328 V
-     - 5.8%, drain 1.240 V
+     - 21.4% (fails 20%), drain 1.328 V
+     - 4.8%, drain 1.240 V
    * - lut
      - gm_ratio at the start-up bias
      - 0.36 (fails 2.5)
@@ -1207,9 +1207,11 @@ core extracted) gave the figures below, failures included.
      - 966 MHz
      - 837 MHz
 
-The amplitude loop of note 1.21 (commit 7cfef8d) overshoots by 23.3% at
-ss_cold_hv, and its start-up takes the drain to 1.328 V there, so it is
-listed in ``signoff/pending`` as the crossing case crossing_amp. The loop
+The amp figures are from a rerun at commit 28d0227, after the start-up
+noise was cut short (note 2.18). The amplitude loop of note 1.21 overshoots
+by 21.4% at ss_cold_hv there, against 23.3% at commit 5f14a67, and its
+start-up takes the drain to 1.328 V, so it is listed in
+``signoff/pending`` as the crossing case crossing_amp. The loop
 before it overshot by 27.4% there and 18.8% at ff_hot_lv. The lut failures
 are those of the locked corners. The whole circuit at the
 crossings (``make crossings-lo``) was not run. The quad and toggle rows
