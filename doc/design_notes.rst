@@ -1358,3 +1358,15 @@ where the same clone without the change landed on code 3 with 22.59 to
 22.61%. Each sample takes 4.9 to 5.0 CPU-s against 2.6 to 2.7, of which
 1.0 s is the common-mode AC run, because each of its eight sweeps solves
 the regulator's operating point again.
+
+8.8 Simulator warnings inside echoed rows
+-----------------------------------------
+
+A 100-sample cal-mc run at commit 28d0227 lost 2 of the 100 ss_cold samples
+(44 and one more), because the common-mode AC run's warning "singular
+matrix" on an inner node of the regulator's Miller resistor landed in the
+middle of an echoed row, and the row was refused as unparsed. ngspice
+writes warnings to stderr unbuffered and rows to stdout through a buffer,
+and the command benches sent both to one file. The runs now keep the two
+streams in separate files, read rows from stdout alone, and still fail on
+an error line in either.

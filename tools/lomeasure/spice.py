@@ -34,21 +34,25 @@ def run(deck, folder, name, tag=None, timeout=600):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(deck)
+    # ngspice writes its warnings to stderr unbuffered, so in one file they
+    # can land inside an echoed row; rows are read from stdout alone.
     log = os.path.join(folder, name + ".log")
-    with open(log, "w") as handle:
+    errors = os.path.join(folder, name + ".err")
+    with open(log, "w") as out, open(errors, "w") as err:
         result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT,
-                                timeout=timeout)
-    text = open(log).read()
+                                stdout=out, stderr=err, timeout=timeout)
+    with open(log) as out, open(errors) as err:
+        text, warnings = out.read(), err.read()
     if result.returncode != 0:
         raise SimulationError("%s: ngspice exit %d, see %s"
                               % (name, result.returncode, log))
-    for line in text.splitlines():
+    for line in (text + "\n" + warnings).splitlines():
         low = line.lower()
         if low.startswith("error") or "fatal" in low \
                 or "simulation(s) aborted" in low \
                 or "timestep too small" in low:
-            raise SimulationError("%s: %s (see %s)" % (name, line, log))
+            raise SimulationError("%s: %s (see %s and %s)"
+                                  % (name, line, log, errors))
     if tag is None:
         return []
     rows = []
