@@ -1363,7 +1363,7 @@ the regulator's operating point again.
 -----------------------------------------
 
 A 100-sample cal-mc run at commit 28d0227 lost 2 of the 100 ss_cold samples
-(44 and one more), because the common-mode AC run's warning "singular
+(44 and 77), because the common-mode AC run's warning "singular
 matrix" on an inner node of the regulator's Miller resistor landed in the
 middle of an echoed row, and the row was refused as unparsed. ngspice
 writes warnings to stderr unbuffered and rows to stdout through a buffer,
