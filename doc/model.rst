@@ -328,9 +328,9 @@ statement about the transistors.
 ---------------------------
 
 ``make cal-mc`` ran 100 fixed-seed mismatch samples at each corner at
-commit ab167f6 (the cal-mc bench of commit 6474462). Every one of the 400
-samples landed on a code that covers 4.80 to 5.00 GHz. The table below gives
-the margin of the landed code.
+commit 6c558c2, with the common-mode term of section 1 in the model. Every
+one of the 400 samples landed on a code that covers 4.80 to 5.00 GHz. The
+table below gives the margin of the landed code.
 
 .. list-table::
    :header-rows: 1
@@ -344,39 +344,41 @@ the margin of the landed code.
      - Below 20%
    * - tt
      - 100 of 100
-     - 2, 3
-     - 15.2%
-     - 22.8%
-     - 24.0%
-     - 22
+     - 4
+     - 29.7%
+     - 30.5%
+     - 31.4%
+     - 0
    * - ss_hot
      - 100 of 100
-     - 1, 2
-     - 20.2%
-     - 29.2%
-     - 29.8%
-     - 0
+     - 1 to 3
+     - 18.6%
+     - 28.8%
+     - 32.3%
+     - 4
    * - ss_cold
      - 100 of 100
-     - 4
-     - 28.1%
-     - 29.0%
-     - 30.6%
+     - 2, 3
+     - 26.4%
+     - 34.1%
+     - 35.1%
      - 0
    * - ff_cold
      - 100 of 100
      - 4 to 6
-     - 16.1%
-     - 29.4%
-     - 30.0%
-     - 1
+     - 15.2%
+     - 21.3%
+     - 27.9%
+     - 7
 
-The stretch row's 20% is missed by 23 samples. At tt they are the 22
-samples that land on code 2 (15.2 to 15.5%), and at ff_cold sample 18
-(code 4, 16.1%). No sample failed to land. The histogram is
-doc/calmc_margin.png, written by tools/plot_model.py.
+The stretch row's 20% is missed by 11 samples. At ss_hot they are samples
+32, 54, 94 and 98, which land on code 1 (18.6 to 18.9%), and at ff_cold
+samples 3, 16, 19, 36, 60, 73 and 93, which land on code 4 (15.2 to
+15.4%). No sample failed to land. The histogram is doc/calmc_margin.png,
+written by tools/plot_model.py. The run took 25.5 CPU-minutes of user time
+on two cores.
 
 .. figure:: calmc_margin.png
 
    Margin of the landed code over 100 mismatch samples a corner (make
-   cal-mc, commit ab167f6).
+   cal-mc, commit 6c558c2).
