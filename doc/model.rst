@@ -327,8 +327,8 @@ statement about the transistors.
 5.2 Calibration Monte Carlo
 ---------------------------
 
-``make cal-mc`` ran 100 fixed-seed mismatch samples at each corner at
-commit 6c558c2, with the common-mode term of section 1 in the model. Every
+The signoff command of ``make cal-mc`` ran 100 fixed-seed mismatch samples
+at each corner at commit 6c558c2 on two cores, with the common-mode term of section 1 in the model. Every
 one of the 400 samples landed on a code that covers 4.80 to 5.00 GHz. The
 table below gives the margin of the landed code.
 
@@ -375,8 +375,7 @@ The stretch row's 20% is missed by 11 samples. At ss_hot they are samples
 32, 54, 94 and 98, which land on code 1 (18.6 to 18.9%), and at ff_cold
 samples 3, 16, 19, 36, 60, 73 and 93, which land on code 4 (15.2 to
 15.4%). No sample failed to land. The histogram is doc/calmc_margin.png,
-written by tools/plot_model.py. The run took 25.5 CPU-minutes of user time
-on two cores.
+written by tools/plot_model.py. The run took 25.5 CPU-minutes of user time.
 
 .. figure:: calmc_margin.png
 
