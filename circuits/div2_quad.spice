@@ -1,5 +1,5 @@
 * ==============================================================================
-* div2_quad.spice    CML divide-by-two with 25% NOR gating
+* div2_quad.spice    CML divide-by-two with 25% pass-gate gating
 * ==============================================================================
 
 .subckt div2_quad clk_p clk_n lo_i_p lo_q_p lo_i_n lo_q_n q0 q90 q180 q270 vdd vss
@@ -45,12 +45,19 @@ xk270   q90    q270   vdd    vss    div2_keeper
 * 25% gating and drivers
 * ------------------------------------------------------------------------------
 
-* lo_k = not q(k+180) and not q(k+90), one NOR stage into the 50 fF load
-* pin b starts the pulse with its falling edge, pin a ends it with its rise
-xgi_p   q90    q180   lo_i_p vdd    vss    div2_gate
-xgq_p   q180   q270   lo_q_p vdd    vss    div2_gate
-xgi_n   q270   q0     lo_i_n vdd    vss    div2_gate
-xgq_n   q0     q90    lo_q_n vdd    vss    div2_gate
+* Both edges of a pulse come from falls of the 50% phases (the rise of b(k) is
+* the fall of q(k+180)), so the width is their 90 degree spacing and does not
+* follow the phases' duty. Both edges pass through the same phase inverter.
+xiv0    q180   b0     vdd    vss    div2_phase_inverter
+xiv90   q270   b90    vdd    vss    div2_phase_inverter
+xiv180  q0     b180   vdd    vss    div2_phase_inverter
+xiv270  q90    b270   vdd    vss    div2_phase_inverter
+
+* lo_k follows b(k) until b(k+90) rises and pulls it low
+xgi_p   b0     b90    q270   lo_i_p vdd    vss    div2_gate
+xgq_p   b90    b180   q0     lo_q_p vdd    vss    div2_gate
+xgi_n   b180   b270   q90    lo_i_n vdd    vss    div2_gate
+xgq_n   b270   b0     q180   lo_q_n vdd    vss    div2_gate
 
 .ends div2_quad
 
@@ -113,8 +120,8 @@ xmn3    out    mid2   vss    vss    sg13_lv_nmos w=8u   l=0.13u ng=2
 xmp3    out    mid2   vdd    vdd    sg13_lv_pmos w=18u  l=0.13u ng=4
 
 * xccn   73 fF against about 8 fF of gate, 10 kohm keeps the corner near 200 MHz
-* xmn3   8/18 um drive two NOR pins, a keeper and a TSPC clock gate, about
-*        90 fF
+* xmn3   8/18 um drive a phase inverter, a pass NMOS, a keeper and a TSPC
+*        clock gate
 
 .ends div2_level
 
@@ -128,19 +135,31 @@ xp      out    in     vdd    vdd    sg13_lv_pmos w=1u   l=0.13u ng=1
 .ends div2_keeper
 
 * ------------------------------------------------------------------------------
-* Gating NOR and 50 fF driver
+* Phase inverter
 * ------------------------------------------------------------------------------
 
-.subckt div2_gate a b out vdd vss
+.subckt div2_phase_inverter in out vdd vss
+xn      out    in     vss    vss    sg13_lv_nmos w=5u   l=0.13u ng=2
+xp      out    in     vdd    vdd    sg13_lv_pmos w=28u  l=0.13u ng=4
 
-* pin b sits next to the output, so the pulse starts as soon as it falls
-xpa     stack  a      vdd    vdd    sg13_lv_pmos w=25u  l=0.13u ng=4
-xpb     out    b      stack  vdd    sg13_lv_pmos w=25u  l=0.13u ng=4
-xna     out    a      vss    vss    sg13_lv_nmos w=8.5u l=0.13u ng=2
-xnb     out    b      vss    vss    sg13_lv_nmos w=8.5u l=0.13u ng=2
+* xp  28 um, charges the 50 fF load through the pass gate
+* xn  5 um, b(k) must be low before the pulse that it gates starts a quarter
+*     period later, and 4 um cut that pulse short at ss_hot
 
-* xpa, xpb  25 um each, the most that keeps the duty near 25% at ss_hot
-* xna, xnb  8.5 um, sized against the stack so the duty stays 24 to 26.5% over
-*           the corners
+.ends div2_phase_inverter
+
+* ------------------------------------------------------------------------------
+* Pass gate and pulldown
+* ------------------------------------------------------------------------------
+
+.subckt div2_gate start stop stop_n out vdd vss
+xpass   out    stop   start  vdd    sg13_lv_pmos w=18u  l=0.13u ng=4
+xpassn  out    stop_n start  vss    sg13_lv_nmos w=3u   l=0.13u ng=2
+xpull   out    stop   vss    vss    sg13_lv_nmos w=9.8u l=0.13u ng=2
+
+* xpassn  gated by q(k+270), which falls before b(k+90) rises, so it never
+*         fights the pulldown
+* xpull   9.8 um sets the duty, and a stronger pulldown shortens the pulse
+*         more at ss_hot than at tt
 
 .ends div2_gate

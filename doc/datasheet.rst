@@ -20,7 +20,8 @@ swing near 0.4 V peak to keep the drain at or below 1.32 V. A 3-bit MIM bank is
 chosen once after enable by a binary search that counts the VCO over sixteen
 against four reference periods. The varactor control pin (vtune) then tunes
 within the band. A CML latch ring clocked by the tank divides it by two, and
-one NOR stage of the opposite 50% phases forms each 25% phase.
+a pass gate behind phase inverters forms each 25% phase from the falls of
+two opposite 50% phases.
 
 1.1 Block diagram
 -----------------
@@ -70,8 +71,8 @@ The blocks are listed below. Each analog block is one SPICE subcircuit in
      - 60 ohm rppd from the tank node to the divider clock pair
    * - div2_quad
      - CML latch ring clocked by the tank, converters with a replica-biased
-       second stage, keepers between complementary phases, one NOR stage
-       into each 50 fF load
+       second stage, keepers between complementary phases, phase inverters
+       and a pass gate with a pulldown into each 50 fF load
    * - tspc_div8
      - clock gate on count_en, three TSPC stages, gate copies on the other
        phases

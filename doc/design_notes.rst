@@ -1080,6 +1080,78 @@ stage would cut the xmn1 term by only about 1/sqrt(2) at the same input
 capacitance, and its tail and loads need power and headroom of their own.
 It was not built. Not kept.
 
+4.28 Pass gate fed by the 50% phases
+------------------------------------
+
+Each phase q(k) was passed to lo_k by a PMOS gated by q(k+90), and an NMOS
+on q(k+90) pulled lo_k low, so the converter's phase driver charged the
+50 fF load itself. With a 16 um pass and an 8 um pulldown the nominal quad
+bench gave 21.3 to 21.6% duty and a 98.6% peak at tt, but 11.2 to 12.5%
+and a 59.7% peak at ss_hot, at 5.55 mW for the chain at tt. A 32 um pass
+with a 5 um pulldown gave 30.1 to 30.5% at tt and a 66.5% peak at ss_hot.
+The converter drivers cannot carry the load at ss_hot. Not kept.
+
+4.29 Phase buffers of two inverters
+-----------------------------------
+
+A buffer of two inverters on each phase made both pulse edges rises of q,
+and each lo_k was the pass of b(k) under b(k+90) with an NMOS on b(k+90).
+With 3/6 um and 6/24 um buffers, a 24 um pass and an 8 um pulldown the
+duty was 24.3 to 24.6% at tt and 24.9 to 25.0% at ff_cold, but 20.1 to
+20.9% with an 81.2% peak at ss_hot and 21.6 to 22.4% with 85.6% at ss_cold,
+for 7.38 mW. With larger buffers and a 32 um pass the pulldown moved the
+ss_hot duty more than the tt duty, and an 8.5 um pulldown put every corner
+between 24.1 and 26.1% with a 94.6% peak at ss_hot, but the chain took
+8.16 mW. The second inverter of each buffer costs about 1.2 mW. Not kept.
+
+4.30 Pulse node with a two-inverter driver
+------------------------------------------
+
+A transmission gate formed the pulse on a light node from q(k), under
+q(k+90) and q(k+270), and a 6/12 um and a 12/26 um inverter drove the load.
+It gave 26.0 to 26.4% duty at tt and 26.3 to 26.5% at ff_cold, but 14.7 to
+17.4% with a 74.5% peak at ss_hot, at 7.42 mW. At ss_hot the pulse node
+peaked at 85.5% of vdd, and the driver's rise took 51 ps against 34 ps for
+its fall. Not kept.
+
+4.31 Pass-transistor mux into one driver
+----------------------------------------
+
+An active-low pulse node was pulled up while q(k) was low and took q(k+90)
+through a transmission gate while q(k) was high, and one 10/24 um inverter
+drove the load. It gave 27.7 to 28.1% duty at tt at 6.34 mW. At ss_hot the
+node fell only to 33% of vdd, because it discharges through the converter
+driver of q(k+90), and lo_i_p did not toggle. Buffered phases and an added
+NMOS stack gave at best a 91.7% peak with 35.2 to 39.8% duty. Not kept.
+
+4.32 Pass PMOS in its own well
+------------------------------
+
+Tying the pass PMOS bulk to its source raised the ss_hot peak at 5.4 GHz
+from about 90% to 94.7%. The kit's MOS model leaves out the
+well-to-substrate junction, and an estimate of 10 fF on each b node (a
+plain capacitor in a scratch copy) brought the peak back to 88.5%. Not
+kept.
+
+4.33 Gating from the falls of the opposite phases
+-------------------------------------------------
+
+Each lo_k now follows b(k) = not q(k+180) through a pass gate, an 18 um
+PMOS on b(k+90) and a 3 um NMOS on q(k+270), until b(k+90) rises and a
+9.8 um NMOS pulls lo_k low. Both edges are rises of identical phase
+inverters (5/28 um), so the width is the 90 degree spacing of the phase
+falls and does not follow the phases' duty (note 4.24). The NMOS pass turns
+off before the pulldown turns on, because q(k+270) falls one inverter delay
+before b(k+90) rises. The nominal quad bench (commit 4580174 with the
+change) gives 24.3 to 26.0% duty and 0.64 to 0.89 degrees at the four
+corners, a lowest peak of 96.5% of vdd at ss_hot and 90.3% there with a
+5.4 GHz source, against 80.3% and 70.2% with the NOR. The chain takes
+7.05 mW at tt, 0.19 mW more than with the NOR. The toggle bench divides at
+every corner (div16 within 0.055%). Twenty mismatch samples at ss_hot give
+9.52 degrees and 21.6 to 27.9% duty at mean plus and minus three sigma,
+against 8.80 degrees and 21.8 to 30.6% with the NOR, so the phase error is
+no better and the converters still set it (note 4.25).
+
 5. Drawn core
 =============
 

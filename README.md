@@ -27,7 +27,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, with the reason 
 | vco_core | circuits/vco_core.spice | cross-coupled pair with MIM-coupled gates and 56 ohm source resistors, AC-coupled varactor pair, 3-bit MIM bank, fixed MIM |
 | tank_inductor | circuits/tank_inductor.spice | lumped 2 nH, 3.08 ohm per half, Q = 10 at 4.90 GHz |
 | vco_buffer | circuits/vco_buffer.spice | 60 ohm rppd from the tank node to the divider's clock pair |
-| div2_quad | circuits/div2_quad.spice | CML latch ring clocked by the tank, converters with a replica-biased second stage, keepers between complementary phases, one NOR stage into each 50 fF load |
+| div2_quad | circuits/div2_quad.spice | CML latch ring clocked by the tank, converters with a replica-biased second stage, keepers between complementary phases, phase inverters and a pass gate with a pulldown into each 50 fF load, both pulse edges from falls of the opposite 50% phases |
 | tspc_div8 | circuits/tspc_div8.spice | clock gate on count_en, three TSPC stages, gate copies on the other phases |
 | lerwick_lo | circuits/lerwick_lo.spice | top level, kit standard cells on the logic side, estimated wire loads |
 | lo_search | rtl/lo_search.sv | en synchroniser, start-up wait, three search steps |
