@@ -212,10 +212,11 @@ is given and the row stands in ``signoff/pending``.
      - The divide-by-two is now a tail-less CML latch ring clocked by the
        tank through 60 ohm (design notes 4.8 to 4.10). It divides at
        5.6 GHz from a 0.30 V tank at every corner, and div16 counts every
-       edge. Each 25% phase is now one NOR stage of the opposite 50%
-       phases, fed by a converter whose second stage is held at its
-       thresholds by replicas (notes 4.17 and 4.18), and the toggle row is
-       met at every corner (div16 within 0.064%). A planted fault that
+       edge. Each 25% phase is now formed by a pass gate behind phase
+       inverters from the falls of two opposite 50% phases (note 4.33),
+       fed by a converter whose second stage is held at its thresholds by
+       replicas (note 4.18), and the toggle rows are met at every corner.
+       A planted fault that
        clocks the slave by the master's phase stops the ring; the toggle
        post reads a stopped phase as its least ratio error (note 4.20).
      - own rows ``toggle.div16_ratio_error_pct`` and
@@ -227,11 +228,13 @@ is given and the row stands in ``signoff/pending``.
        multiplies the per-instance length mismatch: 10.4 degrees at three
        sigma at tt.
      - fatal
-     - Partly fixed. The NOR gating gives 23.7 to 26.0% duty and 0.64 to
-       0.85 degrees nominal at the four corners, with phases near 90% of
-       vdd at ss_hot (note 4.18). With 20 samples the converter stages
-       and NORs together give 8.80 degrees and 21.8 to 30.6% at three
-       sigma at ss_hot, and no single stage sets it (note 4.19). Open.
+     - Partly fixed. The pulse width no longer follows the duty of the
+       50% phases, and the phases swing rail to rail at every corner
+       (nominal quad bench, note 4.33), so the whole circuit's start-up
+       row reads full-swing phases. With 20 samples the converter stages
+       set the phase error and the duty spread (notes 4.19 and 4.25), and
+       the three quad rows are open with their figures in
+       ``signoff/pending``. Open.
      - ``quad.phase_error_deg``, ``quad.duty_min_pct``,
        ``quad.duty_max_pct`` with 20 samples at every corner
    * - V3
