@@ -41,7 +41,7 @@ corners: setup rtl
 wake: setup rtl
 	$(SIGNOFF) sim $(CONFIG) lo --corner $(CORNER) --at vdd=$(SUPPLY) --at temp=$(TEMP)
 
-# about 160 CPU-minutes a corner, so it runs outside CI
+# about 130 CPU-minutes a corner, so it runs outside CI
 push: setup pex
 	$(SIGNOFF) sim $(EXTRA) push --corner $(CORNERS)
 

@@ -635,6 +635,63 @@ flow benches and three planted faults added, spent 180.8 CPU-minutes in its
 runs (lo 90.0, amp 24.0, disturb 18.9, quad 18.2, model 16.7, calmc 6.9)
 and took 26.8 minutes on 8 cores.
 
+2.19 Pushing at the four corners
+--------------------------------
+
+The push bench's first state now waits 900 ns, so that the first point is
+read after the start-up has settled. ``make push`` at commit 292aada
+(schematic blocks, drawn core extracted, 535 CPU-minutes for the four
+corners) gave the figures below, each the worst over codes 0, 4 and 7 and
+vtune 0.1, vsearch and 1.0 V. Every corner misses the 300 kHz limit, and
+every worst case is at vtune 0.1 V, where vdd moves the VCO by 55 to
+80 MHz/V against 12 to 40 MHz/V at the other two points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO shift, kHz
+     - Worst code
+     - df/dvdd, MHz/V
+     - df/dvreg, MHz/V
+     - Regulator rejection at 1 MHz, dB
+   * - tt
+     - 728.1
+     - 0
+     - -72.0
+     - 89.0
+     - -41.1
+   * - ss_hot
+     - 790.3
+     - 7
+     - -78.0
+     - 67.5
+     - -36.5
+   * - ss_cold
+     - 807.1
+     - 0
+     - -79.9
+     - 76.1
+     - -39.3
+   * - ff_cold
+     - 557.0
+     - 0
+     - -55.2
+     - 75.3
+     - -43.6
+
+The vreg path adds only about 1 MHz/V after the regulator, so the vdd
+paths set the figure. Two copies of the ss_hot deck cut to code 0 and the
+first point, each stepping vdd on one group of pins, gave -39 to -41 MHz/V
+through the amplitude loop's supply and -30 to -43 MHz/V through the
+buffers' and bank drivers' supplies. Both paths are about three times
+larger at vtune 0.1 V than at vsearch, so both act mainly through the
+swing, which the varactor turns into frequency most strongly at that end of
+the control range. The 300.8 kHz at tt of note 2.13 came from an earlier
+amplitude loop, before the vtune and bank feedforward of note 1.19. Not
+fixed yet. The loop's detector and replica followers draw from vdd, and
+their drain voltage moves the set point.
+
 3. Search logic
 ===============
 
