@@ -687,10 +687,11 @@ through the amplitude loop's supply and -30 to -43 MHz/V through the
 buffers' and bank drivers' supplies. Both paths are about three times
 larger at vtune 0.1 V than at vsearch, so both act mainly through the
 swing, which the varactor turns into frequency most strongly at that end of
-the control range. The 300.8 kHz at tt of note 2.13 came from an earlier
-amplitude loop, before the vtune and bank feedforward of note 1.19. Not
-fixed yet. The loop's detector and replica followers draw from vdd, and
-their drain voltage moves the set point.
+the control range. The 300.8 kHz at tt of note 2.13 was read on an earlier
+commit with a 500 ns first state, and the cause of the difference was not
+traced. Not fixed yet. The loop's detector and replica followers draw from
+vdd, and moving their drains to a regulated rail is the first candidate,
+not tried yet.
 
 3. Search logic
 ===============
