@@ -1500,3 +1500,15 @@ writes warnings to stderr unbuffered and rows to stdout through a buffer,
 and the command benches sent both to one file. The runs now keep the two
 streams in separate files, read rows from stdout alone, and still fail on
 an error line in either.
+
+8.9 Search bench tanks without the common-mode term
+---------------------------------------------------
+
+The clean-clone CI run of commit 6e092e3 stopped the search bench with
+"pair_i missing", because the model now requires the pair current and the
+common-mode impedance and the search bench's own tank files had neither.
+With search_bench giving no value, the planted keep_threshold fault could
+catch nothing either. The files now carry a zero pair current and a zero
+common-mode impedance, so their tanks have no second harmonic, and the
+bench and the fault run as before (0 failures, and 24 with the fault applied
+to a copy).
