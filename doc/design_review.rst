@@ -242,12 +242,14 @@ is given and the row stands in ``signoff/pending``.
        varactor node settled, and the real pushing is close to the limit.
      - serious
      - The push bench steps each rail alone both ways after five time
-       constants and frees each code's plots (note 2.13). The bank plate
-       drivers now run from vreg. It gives 300.8 kHz at tt from one
-       unsettled point, 269 kHz from the others, and costs about
-       160 CPU-minutes a corner, so it runs with ``make push`` outside CI
-       and the row is open. The amplitude loop's path (+17.4 MHz/V) is not
-       cut (note 1.9).
+       constants, waits 900 ns for the start-up, and frees each code's
+       plots (notes 2.13 and 2.19). The bank plate drivers now run from
+       vreg. The bench costs about 130 CPU-minutes a corner, so it runs
+       with ``make push`` outside CI. It misses 300 kHz at every corner at
+       vtune 0.1 V, where vdd reaches the swing through the amplitude
+       loop's supply and through the buffers and bank drivers, and the
+       varactor turns the swing into frequency (note 2.19). Open, with the
+       figures in ``signoff/pending``.
      - ``push.df_lo_khz`` (``make push``)
    * - V4
      - vreg ripple at 1 MHz reaches the varactor channel through its

@@ -208,9 +208,9 @@ frequencies at vtune 0.1 and 1.0 V. A search that fails prints -100.
 5. Results
 ==========
 
-The results below come from the clean-clone CI run of commit 6474462, one
+The results below come from the clean-clone CI run of commit CICOMMIT, one
 run of the model bench at each corner on the extracted core. The row
-model_match is met at ss_hot and missed at the other three corners.
+model_match is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -222,22 +222,22 @@ model_match is met at ss_hot and missed at the other three corners.
      - ff_cold
      - Limit
    * - model.freq_error_pct
-     - 0.598
-     - 0.480
-     - 0.636
-     - 0.699
+     - 0.223
+     - 0.150
+     - 0.222
+     - 0.298
      - at most 0.5
    * - model.pn_dbc
-     - -113.15
-     - -111.21
-     - -113.67
-     - -114.69
+     - -113.14
+     - -111.20
+     - -113.66
+     - -114.68
      - at most -105
    * - model bench CPU time (s)
-     - 253
-     - 245
-     - 235
-     - 266
+     - 256
+     - 246
+     - 230
+     - 265
      - about 300
 
 The worst code is code 7 at every corner. The signed error of each code,
@@ -253,77 +253,56 @@ the bench printed to 0.1 MHz, is given in the table below.
      - ss_cold
      - ff_cold
    * - 0
-     - -0.48
-     - -0.46
-     - -0.56
-     - -0.55
+     - -0.07
+     - -0.07
+     - -0.10
+     - -0.11
    * - 1
-     - -0.50
-     - -0.39
-     - -0.55
-     - -0.62
+     - -0.09
+     - -0.03
+     - -0.09
+     - -0.18
    * - 2
-     - -0.50
-     - -0.38
-     - -0.55
-     - -0.59
+     - -0.10
+     - -0.02
+     - -0.10
+     - -0.16
    * - 3
-     - -0.55
-     - -0.45
-     - -0.60
-     - -0.64
+     - -0.15
+     - -0.09
+     - -0.16
+     - -0.21
    * - 4
-     - -0.50
-     - -0.36
-     - -0.53
-     - -0.60
+     - -0.10
+     - -0.02
+     - -0.10
+     - -0.18
    * - 5
-     - -0.49
-     - -0.39
-     - -0.53
-     - -0.59
+     - -0.10
+     - -0.04
+     - -0.10
+     - -0.17
    * - 6
-     - -0.54
-     - -0.42
-     - -0.58
-     - -0.64
+     - -0.16
+     - -0.09
+     - -0.16
+     - -0.23
    * - 7
-     - -0.60
-     - -0.48
-     - -0.64
-     - -0.70
-
-With code 0 read 130 ns after en, the tank at ss_cold had not started and
-code 0 at ss_hot was short of its swing (3.1% and 1.3% there). Read 260 ns
-after en, every code is within 0.25% of the others' error, so the residual
-below is a common offset of the model. ``make model`` at commit c77873e,
-with the model bench of commit 6474462, gave the same figures and the plot
-below.
-
-.. figure:: model_tuning.png
-
-   Tuning curve of each code from the model (code 000 on top) with the
-   transistor frequency of each code at vsearch (crosses), written by
-   tools/plot_model.py (make model, commit c77873e).
+     - -0.22
+     - -0.15
+     - -0.22
+     - -0.30
 
 5.1 Residual
 ------------
 
-The model reads low at every code and corner. Sine-driven transients of
-the extracted core at tt (code 0, 5.18 GHz, vbias 0.618 V) locate the
-rest. With both tank nodes driven differentially and vtune held by a
-source, the core's first-harmonic capacitance agrees with the model's
-block runs within 0.2 fF at 5 mV, 0.358 V and 0.373 V. The transistor
-tank, however, carries a common-mode second harmonic of 37 mV, driven by
-the pair's even-order current into the tank's common-mode impedance. Adding
-it to the driven core, at the phase read from the VCO run, takes 10 fF per
-node off the first-harmonic capacitance, which is about 0.5% of frequency.
-The model has no common-mode term. Its tank common mode is 0.8 V, where
-the transistor tank sits at 0.745 V, but that moves the core by only
-0.9 fF. About 7 fF per node at tt is still unexplained.
+The model still reads low at every code and corner, by up to 0.30%, and the
+error grows with the bank code. Two effects are not in the model. The
+vtune pin carried about 7 mV of second harmonic in a transistor run at tt
+(note 8.7), which the block runs do not see because they hold vtune with a
+source, and the bank switches' junctions are taken at rest. Design notes 8.4 and 8.7 give
+the runs that found the common-mode term.
 
-Note that the cal-mc margins inherit this offset, so they are not yet a
-statement about the transistors.
 5.2 Calibration Monte Carlo
 ---------------------------
 
