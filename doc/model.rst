@@ -208,7 +208,7 @@ frequencies at vtune 0.1 and 1.0 V. A search that fails prints -100.
 5. Results
 ==========
 
-The results below come from the clean-clone CI run of commit CICOMMIT, one
+The results below come from the clean-clone CI run of commit 6d963b4, one
 run of the model bench at each corner on the extracted core. The row
 model_match is met at every corner.
 
