@@ -342,7 +342,8 @@ is given and the row stands in ``signoff/pending``.
        the start-up noise now ends 150 ns after en and the lo deck runs at
        reltol 1e-3 (note 2.18). The clean-clone CI run of commit 6474462,
        with the model, cal-mc, search and flow benches added, spent 180.8
-       CPU-minutes and took 26.8 minutes on 8 cores.
+       CPU-minutes and took 26.8 minutes on 8 cores, and that of commit
+       6d963b4 180.3 CPU-minutes and 27.1 minutes.
      - the ledger in the README
    * - V13
      - A divider that drops edges passed the search with code 000.

@@ -293,6 +293,13 @@ the bench printed to 0.1 MHz, is given in the table below.
      - -0.22
      - -0.30
 
+.. figure:: model_tuning.png
+
+   Tuning curve of each code from the model (lines) with the transistors'
+   frequency of each code at vsearch (crosses), written by
+   tools/plot_model.py from the model bench of the CI run of commit
+   6d963b4.
+
 5.1 Residual
 ------------
 
