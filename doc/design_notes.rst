@@ -1326,12 +1326,12 @@ core extracted) gave the figures below, failures included.
      - 1.18 (fails 2.5)
    * - quad
      - phase error, duty (nominal)
-     - 0.67 deg, 25.7 to 25.9%
-     - 0.92 deg, 25.0 to 25.5%
+     - 0.65 deg, 25.7 to 26.0%
+     - 0.90 deg, 25.7 to 26.2%
    * - toggle
      - div16 error at 5.6 GHz, worst phase peak
-     - 0.0013%, 102.4% of vdd
-     - 0.042%, 95.3% of vdd
+     - 0.0001%, 107.8% of vdd
+     - 0.051%, 103.4% of vdd
    * - core
      - small-signal span at code 100
      - 966 MHz
@@ -1345,8 +1345,10 @@ start-up takes the drain to 1.328 V, so it is listed in
 before it overshot by 27.4% there and 18.8% at ff_hot_lv. The lut failures
 are those of the locked corners. The whole circuit at the
 crossings (``make crossings-lo``) was not run. The quad and toggle rows
-are of the divider of note 4.18 (commit e4d5547); the earlier divider gave
-37.7 to 37.9% duty at ss_cold_hv and 34.0 to 34.5% at ff_hot_lv.
+are of the pass-gate gating of note 4.33, rerun at commit 5a3c6eb. The NOR
+gating of note 4.18 gave 0.67 and 0.92 degrees with 25.0 to 25.9% duty
+there, and the divider before it 37.7 to 37.9% duty at ss_cold_hv and 34.0
+to 34.5% at ff_hot_lv.
 
 8. Model and logic views
 ========================
