@@ -1010,7 +1010,7 @@ copy, ``signoff sim`` of the toggle bench at tt read lo_i_p 93.8% and div16
 50.3% off, both rows missed, and the fault is back in the configuration.
 
 4.21 Phase swing at ss_hot against the NOR size
-----------------------------------------------
+-----------------------------------------------
 
 At ss_hot the 25% pulses are too short for the NOR to pull its 50 fF load
 to the rail. The nominal quad bench (4.9 GHz source) read the lowest phase

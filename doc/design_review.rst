@@ -1,6 +1,6 @@
-=======================
+========================
 lerwick-lo design review
-=======================
+========================
 
 1. Findings
 ===========
