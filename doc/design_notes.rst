@@ -1020,8 +1020,8 @@ duty 25.1 to 25.9%). 32 um PMOS raised it to 86.9% but widened the duty to
 The peak follows the pull-up strength and the duty its ratio to the
 pull-down, so no NOR size gives both at ss_hot. The lo run at ss_hot now
 reads lo_valid_ns = 749.0, the first cycle after which every phase passes
-90% of vdd up to the end of the hold at vsearch. Not fixed yet. A stage that forms the
-pulse on a light node and a driver for the 50 fF is the next candidate.
+90% of vdd up to the end of the hold at vsearch. The gating of note 4.33
+fixed it.
 
 4.22 NAND pulse on a light node with an inverter driver
 -------------------------------------------------------
@@ -1063,7 +1063,7 @@ between the corners. The single NOR hides it only through its slow,
 partial swing, which is why its peak stays near 80% of vdd at ss_hot
 (note 4.21). Full swing with 25 +/- 1% duty therefore needs 50% phases
 within about 1% of half duty, or a gate whose two edges both come from
-rising edges of the 50% phases. Not fixed yet.
+edges of one direction of the 50% phases, which note 4.33 uses.
 
 4.25 Converter delay by device
 ------------------------------
