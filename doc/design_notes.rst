@@ -693,6 +693,18 @@ traced. Not fixed yet. The loop's detector and replica followers draw from
 vdd, and moving their drains to a regulated rail is the first candidate,
 not tried yet.
 
+2.20 CI time with the model's common-mode run
+---------------------------------------------
+
+The clean-clone CI runs of commits 6d963b4 and b4af728 ran the same
+benches and took 180.3 and 199.0 CPU-minutes (ledger of each run) and 27.1
+and 29.9 minutes on 8 cores. Every bench took about 10% longer in the
+second, so the difference is the machine's, not the work's. The cal-mc
+bench rose from 6.9 to 10.8 CPU-minutes with the common-mode AC run of note
+8.7, whose eight sweeps each solve the regulator's operating point again.
+The sum is therefore close to the 200 CPU-minutes aimed at, and the next
+saving should come from that run or from the lo bench.
+
 3. Search logic
 ===============
 
