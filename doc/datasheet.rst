@@ -110,8 +110,8 @@ The ports of ``lerwick_lo`` are listed below.
      - 0.8 V reference for the regulator and the amplitude loop
    * - vtune
      - input
-     - varactor control, held at vsearch (``benches/design.param``) until
-       done is asserted
+     - varactor control, 0.1 to 1.0 V, moved at most 10 V/us, held at
+       vsearch (``benches/design.param``) until done is asserted
    * - lo_i_p, lo_q_p, lo_i_n, lo_q_n
      - output
      - 25% phases at 0, 90, 180 and 270 degrees
@@ -161,6 +161,11 @@ The IP is specified over the conditions below.
      - ..
      - 1.0
      - V
+   * - Slew rate of vtune
+     - ..
+     - ..
+     - 10
+     - V/us
    * - Load on each LO phase
      - ..
      - 50
@@ -523,6 +528,19 @@ The figures below come from the sign-off run at commit 6d963b4.
      - met
 
 .. end characteristics
+
+The function, range and tuning figures are those of one landing of the
+search. The search counts div16 over a 100 ns window, and the count is the
+floor or the ceiling of f/16 x 100 ns depending on the window's phase against
+the reference at enable, so the landed code depends on that phase and can lie
+a code or two from the one of this run. f_low, f_high, the tuning split and
+the band margin then move with the code, and the least band margin above is
+not a drift budget that every landing gives.
+
+The power figure is taken after the search with vtune at vsearch. The power
+rises as vtune moves toward 1.0 V, because the amplitude loop raises the
+pair's bias as the varactor's loss grows, and at tt it exceeds 10 mW with
+vtune at 1.0 V, where the LO lies below the band.
 
 4.3 Row definitions
 -------------------

@@ -358,3 +358,21 @@ is given and the row stands in ``signoff/pending``.
      - The lo and quad decks ramp vdd from zero before en (notes 2.10 and
        4.3).
      - lo at every corner, ``make crossings``, ``make crossings-lo``
+
+5. Conditions of the stated figures
+===================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - Power, drain limit and band margin held only at vsearch, at slow
+       vtune and for one landing.
+     - Each condition now stands beside its figure; vtune slew is an
+       operating condition.
+     - reading

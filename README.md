@@ -43,7 +43,7 @@ The ports of `lerwick_lo` are listed below.
 | en | input | enable, active high, asynchronous; low resets the logic and turns the regulator off. Raise it at least 35 ns after vdd and vref are up, because vbias is precharged from the vref pin while en is low |
 | ref_clk | input | 40 MHz reference |
 | vref | input | 0.8 V reference for the regulator and the amplitude loop |
-| vtune | input | varactor control, 0.1 to 1.0 V, held at vsearch (benches/design.param) until done |
+| vtune | input | varactor control, 0.1 to 1.0 V, moved at most 10 V/us, held at vsearch (benches/design.param) until done |
 | lo_i_p, lo_q_p, lo_i_n, lo_q_n | output | 25% phases at 0, 90, 180 and 270 degrees, each into 50 fF |
 | code2..code0, done, fail | output | chosen bank code, search finished, search failed |
 
@@ -123,6 +123,10 @@ A row whose bench gave no value at some corner reads "not measured" above. The l
 | LO valid, ns | 61.9 | 183.6 | 202.6 | 41.2 |
 | drain peak, V | 1.255 | 1.243 | 1.244 | 1.305 |
 | power, mW | 9.73 | 7.70 | 7.34 | 11.93 |
+
+These are the figures of one landing of the search. The search counts div16 over a 100 ns window, and the count is the floor or the ceiling of f/16 x 100 ns depending on the window's phase against the reference at enable, so the landed code depends on that phase and can lie a code or two from the one above. f_low, f_high, the tuning split and the band margin then move with the code, and the band margin above is not a drift budget that every landing gives.
+
+The power figure, here and in the results table, is taken after the search with vtune at vsearch. The power rises as vtune moves toward 1.0 V, because the amplitude loop raises the pair's bias as the varactor's loss grows, and at tt it exceeds 10 mW with vtune at 1.0 V, where the LO lies below the band.
 
 The run time of each bench in that run is listed below, from `tools/ledger.py` over the run's folder (`make test` prints it after each sign-off run). Each ngspice run has one thread. The sum is under the 200 CPU-minutes aimed at, and the whole CI run took 27.1 minutes on 8 cores with 177 CPU-minutes of user and system time (design note 2.18).
 
