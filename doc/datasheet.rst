@@ -534,8 +534,8 @@ search. The search counts div16 over a 100 ns window, and the count is the
 floor or the ceiling of f/16 x 100 ns depending on the window's phase against
 the reference at enable, so the landed code depends on that phase and can lie
 a code or two from the one of this run. f_low, f_high, the tuning split and
-the band margin then move with the code, and the least band margin above is
-not a drift budget that every landing gives.
+the band margin then move with the code, and the function row's Min, the
+least band margin, is not a drift budget that every landing gives.
 
 The power figure is taken after the search with vtune at vsearch. The power
 rises as vtune moves toward 1.0 V, because the amplitude loop raises the
